@@ -8,9 +8,12 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists check clean
+.PHONY: all views netlists check clean
 
-all: netlists
+all: views
+	signoff sim signoff/clista.toml conv --corner tt
+
+views: netlists cosim
 
 # XSCHEM LEAVES
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so one is made first
@@ -22,6 +25,40 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# CONTROLLER
+# vlnggen exits 0 when Verilator fails and names its library after the last
+# argument ending in .v, so the library is renamed and its absence is an error.
+CTRL_RTL := rtl/clista_ctrl.sv
+CTRL_COSIM := $(BUILD)/cosim/clista_ctrl.so
+SIGNOFF_DIR ?= $(BUILD)/logic
+
+.PHONY: cosim logic-quick logic-reset
+
+cosim: $(CTRL_COSIM)
+
+$(CTRL_COSIM): benches/clista_ctrl_cosim.sv $(CTRL_RTL)
+	rm -rf $(@D)/work $@
+	mkdir -p $(@D)/work
+	cd $(@D)/work && ngspice vlnggen -- --top-module clista_ctrl_cosim $(abspath $^) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f $(@D)/work/.so || { cat $(@D)/work/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv $(@D)/work/.so $@
+
+logic-quick:
+	@mkdir -p $(SIGNOFF_DIR)
+	iverilog -g2012 -o $(SIGNOFF_DIR)/ctrl_tb.vvp -s ctrl_tb tests/logic/ctrl_tb.sv $(CTRL_RTL)
+	vvp -n $(SIGNOFF_DIR)/ctrl_tb.vvp
+
+logic-reset:
+	@mkdir -p $(SIGNOFF_DIR)
+	iverilog -g2012 -o $(SIGNOFF_DIR)/ctrl_reset_tb.vvp -s ctrl_reset_tb tests/logic/ctrl_reset_tb.sv $(CTRL_RTL)
+	vvp -n $(SIGNOFF_DIR)/ctrl_reset_tb.vvp
+
+# CHECK
+check: views
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/clista.toml
 
 clean:
 	rm -rf $(BUILD)
