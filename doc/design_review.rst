@@ -1,0 +1,125 @@
+Design review
+=============
+
+The first plan was reviewed before any design work, by reviewers who had only the
+requirements and the plan. They worked cases by hand and with an ideal behavioural
+loop, and ran no circuit simulation. A second review of the plan added cases S1 to S3.
+Every case below was taken into the design. The last column names the bench, row or
+test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Signed figures under rows with a lone max. About half of the seeds give a
+       negative offset or gain error, and a figure that meets a max only by being
+       negative fails. The supply current prints negative from ngspice.
+     - blocker
+     - Every such figure is printed as a magnitude, and the signed value under another
+       name (``offset_signed_uv``, ``gain_error_signed_pct``, ``code_error_signed_lsb``,
+       ``ivdd_signed_ua``).
+     - ``tests/test_codes.py`` and ``tests/test_post.py`` (known answers, both orders,
+       garbled and missing input). tm and conv print no negative bounded figure.
+   * - R2
+     - CPU time. At 0.37 s per cycle and eleven switching instants a cycle, 60 tm runs
+       take about 200 core-minutes, past CI's time on two cores.
+     - blocker
+     - A timed 20-cycle run first, then a large maximum step with the clock edges as
+       breakpoints, checked against a 2 ns step. Faults aim only at short benches.
+     - The timing note in ``doc/notes/`` and the CI wall time of the first landing.
+   * - R3
+     - ota1 slews too slowly at ss_cold. A constant-gm bias gives about 0.6 of its tt
+       current cold, and at 60 uA the largest step leaves -0.11 % of gain error.
+     - major
+     - Slew current at least 12.5 uA a side at ss_cold, about 95 uA for ota1 at tt.
+     - ``int1_step`` at ss_cold (slew time and error left at the end of phase 2), and tm.
+   * - R4
+     - The comparator decides after phase 2 has begun at ss_cold, so the reference
+       switches start from the previous decision.
+     - major
+     - Strobe 50 ns before the end of phase 1. The decision for 10 uV must reach the
+       reference drivers before delayed phase 2.
+     - ``quant_strobe`` at every corner (``margin_ns`` and ``wrong_decisions``).
+   * - R5
+     - The switched-capacitor CMFB is still settling when the first conversion starts,
+       and a failed operating point becomes a transient one without a word.
+     - major
+     - The controller holds both integrators in reset for 64 cycles after RSTN or EN.
+       Decks stop on a failed operating point and set nodesets on bias and CMFB nodes.
+     - tm prints ``vocm1_v`` and ``vocm2_v`` at the first measured cycle. Every
+       converter deck runs ``op`` first and quits when it fails.
+   * - R6
+     - DRDY pulsed only when DOUT changed, so a host waiting on DRDY stalls at a steady
+       input.
+     - major
+     - DRDY pulses at the end of every completed conversion.
+     - The controller's quick bench (three conversions of a constant input give three
+       DRDY pulses).
+   * - R7
+     - TM and OSR read only at the start of a conversion, so a tester gets the old mode's
+       code, and a code decoded with another N is off by a factor of four.
+     - major
+     - TM and OSR are sampled every cycle. A change aborts and restarts the conversion,
+       and DMODE tags each result.
+     - The controller's quick bench (TM changed after DRDY and in the last cycle, OSR
+       changed mid-conversion).
+   * - R8
+     - lvlup's worst point (ss, -40 C, VDDD 1.08 V with VDD 3.6 V) lies in no locked
+       corner, and a bridge at its default level never drives 1.08 V.
+     - major
+     - The level-shifter bench runs at VDD 3.0 and 3.6 V at every corner. The
+       controller's bridges drive at ``{vddd}``.
+     - ``lvl`` rows of our own.
+   * - R9
+     - ota2 as a plain half of ota1 doubles its unity-gain frequency and loses about
+       20 degrees.
+     - major
+     - ota2 is sized for its own load.
+     - ``ota2_pm`` and ``ota2_cm_pm`` at every corner.
+   * - R10
+     - Hold and reset have less margin than integration, and no bench measured them.
+     - minor
+     - The loop benches print ``pm_hold_deg``, ``cm_pm_hold_deg`` and ``pm_reset_deg``,
+       held to 45 degrees.
+     - Rows of our own on ``ota1_loop`` and ``ota2_loop``.
+   * - R11
+     - The gain-error budget left out the quantization of the two N = 256 codes.
+     - minor
+     - The budget has a line for it, and ota1's gain is at least 80 dB.
+     - ``ota1_loop`` prints ``dc_gain_db``. The model's gain error with matching off and
+       on is not built yet (listed in ``signoff/pending``).
+   * - R12
+     - The booted gate reaches VIN + VDD, 5.55 V at ff_hot, and signoff does not check
+       voltages across devices.
+     - minor
+     - The switch keeps every device within VDD across its oxide and channel.
+     - ``bootsw`` prints ``vox_max`` and ``vds_max`` at every corner, rows of our own.
+   * - S1
+     - No transistor run reaches the integrator swing that the ±0.6 Vref span needs.
+       At u = 0 and ±0.5 the loop keeps |v1| under 0.5 and |v2| under 0.25, so an ota2
+       that clips at ±0.45 V passes every row.
+     - major
+     - Not built yet. A conversion near ±0.6 Vref at every corner, and output
+       saturation in the model.
+     - Listed in ``signoff/pending``.
+   * - S2
+     - The start-up row passes with a bias that never starts, because a leakage current
+       is within 2 % of itself at once.
+     - major
+     - bias_start measures settling against the live-state current from a nodeset
+       operating point at the same corner, and fails the run if the current never gets
+       there.
+     - ``bias_startup``.
+   * - S3
+     - The test-mode bench passes when TM leaves the inputs connected, because both
+       inputs sit at 1.5 V.
+     - major
+     - tm holds the inputs at +0.6 Vref through their 1 kohm resistors in both
+       conversions.
+     - ``offset`` and ``gain_error``.
