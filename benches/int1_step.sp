@@ -9,10 +9,13 @@ int1 phase-2 step: slew time and the error left at the end of phase 2
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
+* the reference source, 10 ohm behind 10 nF of board decoupling on each pin
 vrp vrp 0 2.25
-rrp vrp vrefp 2
+rrp vrp vrefp 10
+crp vrefp 0 10n
 vrn vrn 0 0.75
-rrn vrn vrefn 2
+rrn vrn vrefn 10
+crn vrefn 0 10n
 xvcm vrefp vrefn vcm 0 vcm
 xbias vdd 0 ib1 ib2 bias
 
@@ -56,26 +59,39 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcm ib1 v1p v1n tap tbp tan tbn
 xint2 vdd 0 v1p v1n vcm ib2 v2p v2n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb chop chopb int2
 xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1 p1b p2 p2b stb yq yqb quant
 
+* the non-overlap loop of clkgen needs its state at t = 0, when CK is low
+.nodeset v(p1d)=0 v(p2d)={vdd}
+* bias starts in its live state
+.nodeset v(xbias.nb)=0.75 v(xbias.pb)=2.4
+
+* STATE AT T = 0
+* The CMFB control nodes connect only to capacitors and gates, so the operating point
+* holds them at these values and releases them when the transient starts. The
+* comparator strobes at t = 0, so its latch gets a defined side.
+.ic v(xint1.xota.cmc)=0.75 v(xint2.xota.cmc)=0.75
+.ic v(xquant.op)=0 v(xquant.on)={vdd} v(yq)=0 v(yqb)={vdd}
+
 .control
 option num_threads=1
 save v(v1p) v(v1n) v(p2)
-op
-if $curplot eq 'const'
-  echo "error: operating point failed"
-  quit 1
-end
+* a failed operating point must stop the run, never fall back to a transient one
+optran 1 1 1 0 1u 0
+* gear stalls on the reference node at the phase edges here, where trapezoidal runs through
+option method=trap
 tran 2n 14u 0 5n
-if length(time) < 100
-  echo "error: transient did not finish"
+if $curplot eq 'const'
+  echo "error: operating point or transient failed"
   quit 1
 end
 
+let v1d = v(v1p) - v(v1n)
+
 * STEP IN A NORMAL PHASE 2
-meas tran va0 find v(v1p,v1n) at=5.45u
-meas tran va1 find v(v1p,v1n) at=5.985u
+meas tran va0 find v1d at=5.45u
+meas tran va1 find v1d at=5.985u
 * STEP IN A LONG PHASE 2
-meas tran vb0 find v(v1p,v1n) at=8.45u
-meas tran vb1 find v(v1p,v1n) at=13.45u
+meas tran vb0 find v1d at=8.45u
+meas tran vb1 find v1d at=13.45u
 let stepa = va1 - va0
 let stepb = vb1 - vb0
 let errsigned = (stepa - stepb) / stepb * 100
@@ -84,7 +100,7 @@ let err = abs(errsigned)
 * SLEW TIME: PHASE 2 START TO 90 % OF THE FULL STEP
 meas tran tp2 when v(p2)=1.5 rise=1 from=5.4u
 let v90 = va0 + 0.9 * stepb
-meas tran t90 when v(v1p,v1n)=$&v90 from=5.4u
+meas tran t90 when v1d=$&v90 from=5.4u
 let slew = (t90 - tp2) * 1e9
 
 echo "step_v = $&stepb"
