@@ -69,8 +69,14 @@ optran 1 1 1 0 1u 0
 * gear stalls on the reference node at the phase edges here, where trapezoidal runs through
 option method=trap
 tran 10n 330u 0 20n
-if $curplot eq 'const'
-  echo "error: operating point or transient failed"
+strcmp notrun $curplot const
+if $notrun = 0
+  echo "error: operating point failed"
+  quit 1
+end
+let tlast = time[length(time) - 1]
+if tlast < 329e-6
+  echo "error: transient stopped early"
   quit 1
 end
 

@@ -56,8 +56,14 @@ save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.y)
 optran 1 1 1 0 1u 0
 option method=trap
 tran 10n 32u 0 $&tmax
-if $curplot eq 'const'
-  echo "error: operating point or transient failed"
+strcmp notrun $curplot const
+if $notrun = 0
+  echo "error: operating point failed"
+  quit 1
+end
+let tlast = time[length(time) - 1]
+if tlast < 31.9e-6
+  echo "error: transient stopped early"
   quit 1
 end
 let v1d = v(xdut.v1p) - v(xdut.v1n)

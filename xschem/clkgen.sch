@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/draw/clkgen.py from its device list. Edit the list there, not this file.} -400 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=CK}
@@ -58,11 +59,11 @@ C {lab_pin.sym} 340 230 0 1 {name=l29 lab=STB}
 C {lab_pin.sym} 300 260 0 0 {name=l30 lab=STBB}
 C {lab_pin.sym} 340 290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 340 260 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=RD w=0.5u l=125u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=RD w=0.5u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 230 0 1 {name=l33 lab=CKI}
 C {lab_pin.sym} 640 290 0 1 {name=l34 lab=RCD}
 T {with CD, sets the strobe lead near 50 ns} 680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=CD w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 230 0 1 {name=l35 lab=RCD}
 C {lab_pin.sym} 960 290 0 1 {name=l36 lab=VSS}
 T {0.6 pF} 1000 300 0 0 0.2 0.2 {}
@@ -161,7 +162,7 @@ C {lab_pin.sym} 980 1010 0 1 {name=l105 lab=G1X}
 C {lab_pin.sym} 940 1040 0 0 {name=l106 lab=G1}
 C {lab_pin.sym} 980 1070 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 980 1040 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=CG1A w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=CG1A model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1010 0 1 {name=l109 lab=G1X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1040 0 0 {name=MG1BP l=3u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -174,7 +175,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l115 lab=G1Y}
 C {lab_pin.sym} -20 1300 0 0 {name=l116 lab=G1X}
 C {lab_pin.sym} 20 1330 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 20 1300 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 1300 0 0 {name=CG1B w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 1300 0 0 {name=CG1B model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l119 lab=G1Y}
 C {lab_pin.sym} 320 1330 0 1 {name=l120 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1300 0 0 {name=MG1CP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -239,7 +240,7 @@ C {lab_pin.sym} 340 1790 0 1 {name=l165 lab=D1X}
 C {lab_pin.sym} 300 1820 0 0 {name=l166 lab=Q1}
 C {lab_pin.sym} 340 1850 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 340 1820 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CD1A w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CD1A model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 1 {name=l169 lab=D1X}
 C {lab_pin.sym} 640 1850 0 1 {name=l170 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1820 0 0 {name=MD1BP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -292,7 +293,7 @@ C {lab_pin.sym} 20 2310 0 1 {name=l207 lab=G2X}
 C {lab_pin.sym} -20 2340 0 0 {name=l208 lab=G2}
 C {lab_pin.sym} 20 2370 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 20 2340 0 1 {name=l210 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 2340 0 0 {name=CG2A w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 2340 0 0 {name=CG2A model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 2310 0 1 {name=l211 lab=G2X}
 C {lab_pin.sym} 320 2370 0 1 {name=l212 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 2340 0 0 {name=MG2BP l=3u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -305,7 +306,7 @@ C {lab_pin.sym} 980 2310 0 1 {name=l217 lab=G2Y}
 C {lab_pin.sym} 940 2340 0 0 {name=l218 lab=G2X}
 C {lab_pin.sym} 980 2370 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 980 2340 0 1 {name=l220 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1280 2340 0 0 {name=CG2B w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 2340 0 0 {name=CG2B model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 2310 0 1 {name=l221 lab=G2Y}
 C {lab_pin.sym} 1280 2370 0 1 {name=l222 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2340 0 0 {name=MG2CP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -368,7 +369,7 @@ C {lab_pin.sym} 1300 2830 0 1 {name=l267 lab=D2X}
 C {lab_pin.sym} 1260 2860 0 0 {name=l268 lab=Q2}
 C {lab_pin.sym} 1300 2890 0 1 {name=l269 lab=VSS}
 C {lab_pin.sym} 1300 2860 0 1 {name=l270 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 2860 0 0 {name=CD2A w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2860 0 0 {name=CD2A model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2830 0 1 {name=l271 lab=D2X}
 C {lab_pin.sym} 1600 2890 0 1 {name=l272 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3120 0 0 {name=MD2BP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

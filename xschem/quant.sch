@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/draw/quant.py from its device list. Edit the list there, not this file.} -400 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=UAP}
@@ -22,32 +23,32 @@ C {ipin.sym} -400 20 0 0 {name=p15 lab=P2B}
 C {ipin.sym} -400 50 0 0 {name=p16 lab=STB}
 C {opin.sym} -400 80 0 0 {name=p17 lab=Y}
 C {opin.sym} -400 110 0 0 {name=p18 lab=YB}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CAP w=5.72u l=5.72u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CAP model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=TAP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=SP}
 T {Cu half A, 50 fF} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CBP w=5.72u l=5.72u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CBP model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=TBP}
 C {lab_pin.sym} 320 30 0 1 {name=l4 lab=SP}
 T {Cu half B, 50 fF} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C1P w=16.28u l=16.28u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C1P model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l5 lab=T1P}
 C {lab_pin.sym} 640 30 0 1 {name=l6 lab=SP}
 T {C1, 400 fF} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C2P w=16.28u l=16.28u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C2P model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 1 {name=l7 lab=T2P}
 C {lab_pin.sym} 960 30 0 1 {name=l8 lab=SP}
 T {C2, 400 fF} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CAN w=5.72u l=5.72u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CAN model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l9 lab=TAN}
 C {lab_pin.sym} 1280 30 0 1 {name=l10 lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CBN w=5.72u l=5.72u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CBN model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l11 lab=TBN}
 C {lab_pin.sym} 1600 30 0 1 {name=l12 lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1N w=16.28u l=16.28u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1N model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l13 lab=T1N}
 C {lab_pin.sym} 0 290 0 1 {name=l14 lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=C2N w=16.28u l=16.28u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=C2N model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l15 lab=T2N}
 C {lab_pin.sym} 320 290 0 1 {name=l16 lab=SN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=MT0N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
