@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 .PHONY: all views netlists check clean
 
 all: views
-	signoff sim signoff/clista.toml conv --corner tt
+	signoff sim $(LONG) conv --corner tt
 
 views: netlists cosim
 
@@ -63,6 +63,27 @@ logic-reset:
 	@mkdir -p $(SIGNOFF_DIR)
 	iverilog -g2012 -o $(SIGNOFF_DIR)/ctrl_reset_tb.vvp -s ctrl_reset_tb tests/logic/ctrl_reset_tb.sv $(CTRL_RTL)
 	vvp -n $(SIGNOFF_DIR)/ctrl_reset_tb.vvp
+
+# LONG CONVERTER RUNS
+# Too long for CI; each result is recorded in doc/runs.md, failures too.
+LONG := benches/long.toml
+CORNER ?= tt
+SAMPLES ?= 1
+MAXSTEP ?= 5n
+
+.PHONY: conv conv-edge tm timing
+
+conv: views
+	signoff sim $(LONG) conv --corner $(CORNER)
+
+conv-edge: views
+	signoff sim $(LONG) conv_edge --corner $(CORNER)
+
+tm: views
+	signoff sim $(LONG) tm --corner $(CORNER) --samples $(SAMPLES)
+
+timing: views
+	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP)
 
 # CHECK
 check: views

@@ -59,6 +59,12 @@ xctrl 0 clk rstn en tm1 tm0 osr1 osr0 yd
 .ic v(xdut.xquant.op)=0 v(xdut.xquant.on)={vdd} v(xdut.y)=0 v(xdut.yb)={vdd}
 .ic v(xdut.rst)={vdd} v(xdut.ch1)=0 v(xdut.ch2)=0 v(xdut.sz)=0 v(xdut.sr)=0
 
+* Stack nodes between two off transistors float at -40 C, where the device models add
+* no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
+.option rshunt=1e13
+* KLU ran further than the default solver before a step failure, and about a fifth faster
+.option klu
+
 .control
 option num_threads=1
 save i(vdd) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
@@ -66,9 +72,10 @@ save i(vdd) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout
 
 * a failed operating point must stop the run, never fall back to a transient one
 optran 1 1 1 0 1u 0
-* gear stalls on the reference node at the phase edges here, where trapezoidal runs through
+* gear stalls at the phase edges here, where trapezoidal runs through, and a
+* maximum step of 5 ns or more still stops at some phase edge
 option method=trap
-tran 10n 330u 0 20n
+tran 2n 330u 0 2n
 strcmp notrun $curplot const
 if $notrun = 0
   echo "error: operating point failed"

@@ -50,6 +50,12 @@ xdut vdd 0 vddd vinp vinn vrefp vrefn clk rsti chop1 chop2 selz selr yd clista
 
 .csparam tmax={maxstep}
 
+* Stack nodes between two off transistors float at -40 C, where the device models add
+* no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
+.option rshunt=1e13
+* KLU ran further than the default solver before a step failure, and about a fifth faster
+.option klu
+
 .control
 option num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.y)

@@ -71,6 +71,10 @@ xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1 p1b p2 p2b stb yq yqb quant
 .ic v(xint1.xota.cmc)=0.75 v(xint2.xota.cmc)=0.75
 .ic v(xquant.op)=0 v(xquant.on)={vdd} v(yq)=0 v(yqb)={vdd}
 
+* Stack nodes between two off transistors float at -40 C, where the device models add
+* no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
+.option rshunt=1e13
+
 .control
 option num_threads=1
 save v(v1p) v(v1n) v(p2)

@@ -32,13 +32,17 @@ test that covers it now.
      - blocker
      - A timed 20-cycle run first, then a large maximum step with the clock edges as
        breakpoints, checked against a 2 ns step. Faults aim only at short benches.
-     - The timing note in ``doc/notes/`` and the CI wall time of the first landing.
+     - ``doc/runs.md`` (make timing). The target is missed: with the step that runs
+       through, the converter takes 26 s a cycle, so tm and conv run outside CI and their
+       rows are listed in ``signoff/pending``.
    * - R3
      - ota1 slews too slowly at ss_cold. A constant-gm bias gives about 0.6 of its tt
        current cold, and at 60 uA the largest step leaves -0.11 % of gain error.
      - major
      - Slew current at least 12.5 uA a side at ss_cold, about 95 uA for ota1 at tt.
-     - ``int1_step`` at ss_cold (slew time and error left at the end of phase 2), and tm.
+     - ``int1_step`` at every corner (rows ``int1_slew`` and ``int1_step_error``). At
+       ss_cold the slew takes 196 ns and leaves 0.0108 % against 0.01 %, listed in
+       ``signoff/pending``.
    * - R4
      - The comparator decides after phase 2 has begun at ss_cold, so the reference
        switches start from the previous decision.
@@ -52,8 +56,10 @@ test that covers it now.
      - major
      - The controller holds both integrators in reset for 64 cycles after RSTN or EN.
        Decks stop on a failed operating point and set nodesets on bias and CMFB nodes.
-     - tm prints ``vocm1_v`` and ``vocm2_v`` at the first measured cycle. Every
-       converter deck runs ``op`` first and quits when it fails.
+     - tm prints ``vocm1_v`` and ``vocm2_v`` at the first measured cycle (tm runs
+       outside CI). Every converter deck disables the transient fallback of the operating
+       point and quits when the transient stops early. The disturbed-start comparison is
+       listed in ``signoff/pending``.
    * - R6
      - DRDY pulsed only when DOUT changed, so a host waiting on DRDY stalls at a steady
        input.
@@ -105,9 +111,10 @@ test that covers it now.
        At u = 0 and ±0.5 the loop keeps |v1| under 0.5 and |v2| under 0.25, so an ota2
        that clips at ±0.45 V passes every row.
      - major
-     - Not built yet. A conversion near ±0.6 Vref at every corner, and output
-       saturation in the model.
-     - Listed in ``signoff/pending``.
+     - A conversion at ±0.572 Vref, where an ideal loop from reset swings furthest
+       (|v1| = 0.88 and |v2| = 0.94 Vref), on a row of our own at every corner
+       (``code_error_edge``). Output saturation in the model waits for the model.
+     - ``conv_edge``, which runs outside CI, and ``signoff/pending``.
    * - S2
      - The start-up row passes with a bias that never starts, because a leakage current
        is within 2 % of itself at once.
@@ -122,4 +129,4 @@ test that covers it now.
      - major
      - tm holds the inputs at +0.6 Vref through their 1 kohm resistors in both
        conversions.
-     - ``offset`` and ``gain_error``.
+     - ``offset`` and ``gain_error`` (tm runs outside CI).

@@ -1,0 +1,72 @@
+# Clista
+
+Clista is a 16-bit incremental delta-sigma ADC IP for IHP SG13G2. It converts a DC input from a programmable-gain front end in N = 128 to 1024 cycles of a 1 MHz clock, about 1 kS/s at N = 1024. The loop is a fully differential, second-order, single-bit switched-capacitor loop in the cascaded-integrators feed-forward (CIFF) form, reset before every conversion. Both OTAs sit between choppers that follow a Thue-Morse (fractal) sequence, so their offsets cancel in the result. Two test modes let a tester measure offset (TM = 01) and gain (TM = 10) in two short conversions.
+
+The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40 to 85 C. The conversion controller is synthesisable SystemVerilog on the 1.2 V digital supply, and runs inside ngspice through d_cosim and Verilator.
+
+## Block diagram
+
+```
+             VREFP VREFN                       VDDD domain
+               |     |                    +--------------------+
+               v     v                    |    clista_ctrl     |
+   VINP --->+--------------+  v1  +------+|  reset, count,     |---> DOUT[18:0]
+   VINN --->|     int1     |----->| int2 ||  Thue-Morse chop,  |---> DMODE, DRDY
+            | bootsw, Cs1  |      |      ||  two-stage sum     |---> BS
+            | A/B, ota1,   |  u,v1|  v2  |+--------------------+
+            | choppers     |--+   +------+      ^          |
+            +--------------+  |      |          | y        | rsti, chop, selz, selr
+                 ^  ^         v      v          |          v
+                 |  |      +-------------+   lvldn      lvlup + phase-1 latches
+                 |  +------|    quant    |------+          |
+                 |    y    | summer 1:4:4|                 |
+                 |         | StrongARM,SR|                 |
+                 |         +-------------+                 |
+                 |                ^ STB                    |
+          P1 P1D P2 P2D   +---------------+                |
+          ----------------|    clkgen     |<-- CLK (lvlup) |
+                          +---------------+                |
+          bias (constant gm) -> ota1, ota2     vcm (rppd divider of the reference)
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and from the run named beside it. The CI configuration is `signoff run signoff/clista.toml`. The converter benches are too long for CI and run by make target (see Commands).
+
+RESULTS_TABLE
+
+## Commands
+
+`signoff` is a tool the project needs (it is installed on this machine and on CI's, and `signoff help` describes it). Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every view (the xschem netlists and the controller's cosimulation library) and runs one converter bench at tt (two conversions, several hours) |
+| `make check` | The builds, the Python tests and `signoff run signoff/clista.toml`, as CI runs them |
+| `make conv CORNER=tt` | Whole converter at +-0.5 Vref, N = 128 (locked rows code_error_tt, code_error, supply_current) |
+| `make conv-edge CORNER=tt` | Whole converter at +-0.572 Vref, where the integrators swing furthest |
+| `make tm CORNER=tt SAMPLES=1` | Whole converter in TM = 01 then TM = 10, N = 256 (offset and gain error) |
+| `make timing CORNER=tt MAXSTEP=5n` | 32 cycles of the closed loop, for the runtime and step-size check |
+| `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
+| `make schematics` | Redraws the leaf schematics that are drawn by the scripts in `xschem/draw` |
+
+The long runs use `benches/long.toml`, which includes the same locked limits and lists the same cells as `signoff/clista.toml`. Their results are recorded in `doc/runs.md`.
+
+`python3 -m clista.screen CODE01 CODE10` is the production screen: it turns the two test-mode codes at N = 256 into offset, gain error and a pass or fail against 400 uV and 0.1 %.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells, one block a file; `xschem/draw/` holds the scripts that draw some of them |
+| `spice/` | int1, int2 and the top level clista, hand-written above the leaves, and the controller's cosimulation subcircuit |
+| `rtl/` | The controller |
+| `benches/` | ngspice decks, one bench a file, the cosimulation wrapper and the long-run configuration |
+| `clista/` | Python package: code to volts, the production screen, the converter benches' figures |
+| `signoff/` | `clista.toml`, the copy of the locked limits, and `pending` |
+| `doc/` | Design review table, design-failure notes, run records |
+| `tests/` | Python tests, the controller's Icarus benches, planted faults |
+
+## Documents
+
+The design follows J. Márkus, P. Deval, V. Quiquempoix, J. Silva and G. C. Temes, "Incremental Delta-Sigma Structures for DC Measurement: an Overview" (section III-B for the CIFF loop and its bound, section V-B for fractal sequencing).

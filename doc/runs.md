@@ -1,0 +1,28 @@
+# Long converter runs
+
+These benches do not fit in CI. Each was run with `signoff sim benches/long.toml BENCH` (the make targets of the README) on the schematic, one run a corner, on 2026-12-19. Failed runs are kept in the table.
+
+## Runtime and step size
+
+The plan asked for about 0.2 s a cycle. The whole converter has about 510 MOS devices, and a cycle holds some thirty switching events, each of which the solver resolves in many short steps.
+
+| Run | Corner | Maximum step | Result |
+|---|---|---|---|
+| conv_step, 32 cycles | tt | 20 ns | stopped at 1.54 us, timestep too small |
+| conv_step, 32 cycles | ff_hot | 20 ns | stopped at 0.53 us, timestep too small |
+| conv | tt | 10 ns | stopped at 0.54 us, timestep too small |
+| conv_step, 32 cycles | tt | 5 ns | stopped at 5.54 us, timestep too small |
+| conv_step, 32 cycles | ff_hot | 5 ns | stopped at 2.54 us, timestep too small |
+| conv_edge | tt | 5 ns | stopped at 47.5 us, timestep too small |
+| conv | ss_cold | 5 ns | stopped at 7.54 us, timestep too small |
+| conv | tt, ff_hot | 5 ns | not finished within the 30 minutes that signoff then allowed a run |
+| conv_step, 32 cycles | tt | 2 ns | ran through, 843 s, so 26 s a cycle |
+
+The check of a large step against a 2 ns step (same bitstream, v1 and v2 within 10 uV at every strobe) could not be made, because no run with a larger step ran through 32 cycles. The converter decks use a 2 ns maximum step, trapezoidal integration and the KLU solver.
+
+At 26 s a cycle, conv (324 cycles) takes about 2.4 h a corner and tm (586 cycles) about 4.2 h a seed, so the 60 tm runs of the offset and gain rows would take about 250 core-hours.
+
+## Conversions
+
+| Bench | Corner | Result |
+|---|---|---|
