@@ -74,15 +74,18 @@ xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1 p1b p2 p2b stb yq yqb quant
 * Stack nodes between two off transistors float at -40 C, where the device models add
 * no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
 .option rshunt=1e13
+* KLU ran further than the default solver before a step failure, and about a fifth faster
+.option klu
 
 .control
 option num_threads=1
 save v(v1p) v(v1n) v(p2)
 * a failed operating point must stop the run, never fall back to a transient one
 optran 1 1 1 0 1u 0
-* gear stalls on the reference node at the phase edges here, where trapezoidal runs through
+* gear stalls at the phase edges here, where trapezoidal runs through, and a
+* maximum step above 1 ns still stops at some phase edge at ss_cold
 option method=trap
-tran 2n 14u 0 5n
+tran 1n 14u 0 1n
 strcmp notrun $curplot const
 if $notrun = 0
   echo "error: operating point failed"

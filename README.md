@@ -31,9 +31,36 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the run named beside it. The CI configuration is `signoff run signoff/clista.toml`. The converter benches are too long for CI and run by make target (see Commands).
+Every figure below is from the schematic, because no block is drawn yet. CI means the run of `signoff run signoff/clista.toml` made by `make check` on 2026-12-19, at tt, ss_cold and ff_hot. The converter benches are too long for CI and run by make target (see Commands), and their runs are recorded in `doc/runs.md`. Rows marked own are the project's rows, not the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure (corner) | Run | Status |
+|---|---|---|---|---|
+| Offset, TM=01, N=256 (offset) | 400 uV | not run yet | make tm | pending |
+| Gain error (gain_error) | 0.1 % | not run yet | make tm | pending |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | CONV_TT | make conv | pending |
+| Code error, every corner (code_error) | 3 LSB | CONV_ALL | make conv | pending |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | IAVG_TT | make conv | pending |
+| ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 100.2 deg (ff_hot) | CI | met |
+| ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 93.6 deg (ff_hot) | CI | met |
+| ota2 phase margin (ota2_pm) | 60 deg min | 91.7 deg (ff_hot) | CI | met |
+| ota2 CM loop phase margin (ota2_cm_pm) | 50 deg min | 83.1 deg (ss_cold) | CI | met |
+| Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | CI | met |
+| Controller reset test (logic_reset) | 0 unknown outputs | 0 | CI | met |
+| Offset spread, noise, agreement (model rows) | | model not built | | pending |
+| Controller bench against the model, flow and slack | | not built | | pending |
+| ota1 and ota2 phase margin in hold and reset (own) | 45 deg min | 88.0 deg (ota2 reset, ff_hot) | CI | met |
+| ota1 DC gain (own) | 80 dB min | 86.0 dB (ss_cold) | CI | met |
+| ota1 slew current per side (own) | 12.5 uA min | 14.6 uA (ss_cold) | CI | met |
+| Bootstrapped switch on-resistance (own) | 500 ohm | 260 ohm (ff_hot) | CI | met |
+| Bootstrapped switch, largest oxide and channel voltage (own) | 3.7 V | 3.61 V (ff_hot) | CI | met |
+| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0102 % (ss_cold) | CI | pending |
+| int1 largest step, slew to 90 % (own) | 250 ns | 196 ns (ss_cold) | CI | met |
+| Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 54.5 ns (ff_hot) | CI | met |
+| Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | CI | met |
+| Non-overlap gap (own) | 5 ns min | 7.07 ns (ff_hot) | CI | met |
+| lvlup and lvldn at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
+| Controller quick bench failures (own) | 0 | 0 of 34 cases | CI | met |
+| Code error at +-0.572 Vref (own) | 3 LSB | CONV_EDGE | make conv-edge | pending |
 
 ## Commands
 
