@@ -2,6 +2,10 @@
 
 With a 20 ns maximum step the 32-cycle conv_step run (schematic, `signoff sim`, tt and ff_hot) stopped with "timestep too small" about 35 ns after the first falling clock edge, and a 10 ns step stopped the conv run at tt at 0.54 us. ngspice named vrefp, which is only the first node that it checks, so the name says nothing of the cause. The failures fall where clkgen's RC-delayed clock crosses the inverter threshold that ends phase 1, or just after a rising clock edge.
 
-clkgen and the clock's lvlup alone fail the same way with a 20 ns step, after 7.5 us at tt. Replacing its rppd, its MIM delay capacitor or its small delay capacitors with ideal ones, adding `rshunt` or using the KLU solver each moved the failure later (21 to 180 us) without removing it. Trapezoidal integration ran further than gear. A 5 ns step still stopped conv_step at 5.5 us (tt) and 2.5 us (ff_hot).
+We reduced the case to clkgen and the clock's lvlup with their phase loads, run at tt with a 20 ns step. It stops at 7.54075 us, 41 ns after a falling clock edge. These were tried on that reduced deck:
 
-The converter decks run trapezoidal integration with the KLU solver and a 2 ns maximum step, with which the 32-cycle conv_step run at tt ran through. The cause inside the solver or the models is not found, and it sets the converter's runtime (doc/runs.md).
+- Replacing the inverter after the RC node, the NAND after it or the two non-overlap NOR gates with ideal behavioural gates, widening every long-channel device, or adding leakers to the cascode nodes of lvlup: the run stops at exactly the same time.
+- Replacing the rppd of the RC delay, its MIM capacitor or the small delay capacitors with ideal ones, adding `rshunt`, or using KLU: the run stops at a later falling edge (21 to 180 us).
+- Driving clkgen straight from a VDD-level clock, without lvlup: 200 cycles ran through.
+
+So lvlup and the RC delay of clkgen are both involved, and the cause inside the models or the solver is not found. The converter decks run trapezoidal integration with the KLU solver and a 2 ns maximum step, and int1_step a 1 ns step, because the 2 ns step still stopped int1_step at ss_cold at 3.56 us. These settings set the converter's runtime (doc/runs.md).
