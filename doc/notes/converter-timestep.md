@@ -7,5 +7,7 @@ We reduced the case to clkgen and the clock's lvlup with their phase loads, run 
 - Replacing the inverter after the RC node, the NAND after it or the two non-overlap NOR gates with ideal behavioural gates, widening every long-channel device, or adding leakers to the cascode nodes of lvlup: the run stops at exactly the same time.
 - Replacing the rppd of the RC delay, its MIM capacitor or the small delay capacitors with ideal ones, adding `rshunt`, or using KLU: the run stops at a later falling edge (21 to 180 us).
 - Driving clkgen straight from a VDD-level clock, without lvlup: 200 cycles ran through.
+- Replacing lvlup's LV input devices and cascodes with plain hv NMOS: the run stops at exactly the same time.
+- The RC delay and its inverter alone, driven by an ideal clock: 200 cycles ran through in 3 s.
 
-So lvlup and the RC delay of clkgen are both involved, and the cause inside the models or the solver is not found. The converter decks run trapezoidal integration with the KLU solver and a 2 ns maximum step, and int1_step a 1 ns step, because the 2 ns step still stopped int1_step at ss_cold at 3.56 us. These settings set the converter's runtime (doc/runs.md).
+The failure time follows the RC node and not the gates after it, and it needs the real clock edge that lvlup gives. The cause inside the models or the solver is not found. The converter decks run trapezoidal integration with the KLU solver and a 2 ns maximum step, and int1_step a 1 ns step, because the 2 ns step still stopped int1_step at ss_cold at 3.56 us. These settings set the converter's runtime (doc/runs.md).
