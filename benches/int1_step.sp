@@ -74,7 +74,7 @@ xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1 p1b p2 p2b stb yq yqb quant
 * Stack nodes between two off transistors float at -40 C, where the device models add
 * no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
 .option rshunt=1e13
-* KLU ran further than the default solver before a step failure, and about a fifth faster
+* KLU ran further than the default solver before a step failure
 .option klu
 
 .control

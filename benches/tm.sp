@@ -66,7 +66,7 @@ xctrl 0 clk rstn en tm1 tm0 osr1 osr0 yd
 * Stack nodes between two off transistors float at -40 C, where the device models add
 * no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
 .option rshunt=1e13
-* KLU ran further than the default solver before a step failure, and about a fifth faster
+* KLU ran further than the default solver before a step failure
 .option klu
 
 .control
