@@ -37,9 +37,9 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 |---|---|---|---|---|
 | Offset, TM=01, N=256 (offset) | 400 uV | not run yet | make tm | pending |
 | Gain error (gain_error) | 0.1 % | not run yet | make tm | pending |
-| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | CONV_TT | make conv | pending |
-| Code error, every corner (code_error) | 3 LSB | CONV_ALL | make conv | pending |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | IAVG_TT | make conv | pending |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | no finished run | make conv | pending |
+| Code error, every corner (code_error) | 3 LSB | no finished run | make conv | pending |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | no finished run | make conv | pending |
 | ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 100.2 deg (ff_hot) | CI | met |
 | ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 93.6 deg (ff_hot) | CI | met |
 | ota2 phase margin (ota2_pm) | 60 deg min | 91.7 deg (ff_hot) | CI | met |
@@ -60,7 +60,7 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 | Non-overlap gap (own) | 5 ns min | 7.07 ns (ff_hot) | CI | met |
 | lvlup and lvldn at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
 | Controller quick bench failures (own) | 0 | 0 of 34 cases | CI | met |
-| Code error at +-0.572 Vref (own) | 3 LSB | CONV_EDGE | make conv-edge | pending |
+| Code error at +-0.572 Vref (own) | 3 LSB | no finished run | make conv-edge | pending |
 
 ## Commands
 

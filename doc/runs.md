@@ -31,3 +31,6 @@ At 26 s a cycle, conv (324 cycles) takes about 2.4 h a corner and tm (586 cycles
 
 | Bench | Corner | Result |
 |---|---|---|
+| conv, 2 ns, KLU | tt, ss_cold, ff_hot | started together with conv_edge; still running after 2.5 h (146 min of CPU each) when the working session ended, so no result |
+| conv_edge, 2 ns, KLU | tt | as conv, no result |
+| tm | any | not run: 4.2 h a seed |
