@@ -26,6 +26,7 @@ xbbn VDD VSS VINN TBN CKN CKNB bootsw
 
 * TEST-MODE SAMPLING
 * half A to VCM in TM=01, to the reference in TM=10; half B to VCM in both
+* gates of about 2 kohm settle a 1 pF half in a few ns of the 440 ns phase
 xmzapn TAP CKZA VCM VSS sg13_hv_nmos w=1u l=0.45u
 xmzapp TAP CKZAB VCM VDD sg13_hv_pmos w=2u l=0.45u
 xmzann TAN CKZA VCM VSS sg13_hv_nmos w=1u l=0.45u
@@ -39,6 +40,7 @@ xmrann TAN CKR VREFN VSS sg13_hv_nmos w=2u l=0.45u
 
 * REFERENCE SWITCHES
 * PMOS alone passes VREFP and NMOS alone VREFN, each with at least 2 V of drive
+* 4 um and 2 um give under 1 kohm, so the reference settles each half in a few ns
 xmhap TAP REFHB VREFP VDD sg13_hv_pmos w=4u l=0.45u
 xmhbp TBP REFHB VREFP VDD sg13_hv_pmos w=4u l=0.45u
 xmlap TAP REFL VREFN VSS sg13_hv_nmos w=2u l=0.45u
@@ -61,6 +63,7 @@ xcbn2 BN TBN cap_cmim w=18.2u l=18.2u
 
 * BOTTOM-PLATE SWITCHES
 * both sit near VCM, so a lone NMOS has 1.5 V of drive and signal-free injection
+* 2 um gives about 1 kohm, 2 ns against the 2 pF of Cs1
 xmbp1 BP P1 VCM VSS sg13_hv_nmos w=2u l=0.45u
 xmbn1 BN P1 VCM VSS sg13_hv_nmos w=2u l=0.45u
 xmbp2 BP P2 VGA VSS sg13_hv_nmos w=2u l=0.45u
@@ -86,6 +89,7 @@ xcfb7 VGB V1N cap_cmim w=18.2u l=18.2u
 xcfb8 VGB V1N cap_cmim w=18.2u l=18.2u
 
 * RESET
+* small gates, because the reset lasts two whole cycles
 xmrsan VGA RST V1P VSS sg13_hv_nmos w=1u l=0.45u
 xmrsap VGA RSTB V1P VDD sg13_hv_pmos w=2u l=0.45u
 xmrsbn VGB RST V1N VSS sg13_hv_nmos w=1u l=0.45u

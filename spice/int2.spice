@@ -2,6 +2,7 @@
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB CHOP CHOPB
 
 * SAMPLING
+* small gates settle the 0.25 pF of Cs2 in about 1 ns
 xmsp V1P P1D TP VSS sg13_hv_nmos w=1u l=0.45u
 xmsps V1P P1DB TP VDD sg13_hv_pmos w=2u l=0.45u
 xmsn V1N P1D TN VSS sg13_hv_nmos w=1u l=0.45u
