@@ -15,15 +15,6 @@ all: views
 
 views: netlists cosim
 
-# SCHEMATICS
-# The drawn leaves are committed with their scripts, so they are redrawn only on request.
-DRAWINGS := $(filter-out %/schematic.py,$(wildcard xschem/draw/*.py))
-
-.PHONY: schematics
-
-schematics:
-	for script in $(DRAWINGS); do $(PYTHON) $$script || exit 1; done
-
 # XSCHEM LEAVES
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so one is made first
 netlists: $(NETLISTS)

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by xschem/draw/ota.py from its device list. Edit the list there, not this file.} -400 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=INP}

@@ -75,7 +75,6 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 | `make tm CORNER=tt SAMPLES=1` | Whole converter in TM = 01 then TM = 10, N = 256 (offset and gain error) |
 | `make timing CORNER=tt MAXSTEP=5n` | 32 cycles of the closed loop, for the runtime and step-size check |
 | `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
-| `make schematics` | Redraws the leaf schematics that are drawn by the scripts in `xschem/draw` |
 
 The long runs use `benches/long.toml`, which includes the same locked limits and lists the same cells as `signoff/clista.toml`. Their results are recorded in `doc/runs.md`.
 
@@ -85,7 +84,7 @@ The long runs use `benches/long.toml`, which includes the same locked limits and
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells, one block a file; `xschem/draw/` holds the scripts that draw some of them |
+| `xschem/` | Leaf cells, one block a file, edited by hand |
 | `spice/` | int1, int2 and the top level clista, hand-written above the leaves, and the controller's cosimulation subcircuit |
 | `rtl/` | The controller |
 | `benches/` | ngspice decks, one bench a file, the cosimulation wrapper and the long-run configuration |
