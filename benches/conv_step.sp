@@ -8,7 +8,7 @@ converter timing run: 32 cycles with the loop closed, no controller
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 
-.param maxstep=20n
+.param maxstep=20n rtol=1e-4
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -49,6 +49,7 @@ xdut vdd 0 vddd vinp vinn vrefp vrefn clk rsti chop1 chop2 selz selr yd clista
 .ic v(xdut.rst)={vdd} v(xdut.ch1)=0 v(xdut.ch2)=0 v(xdut.sz)=0 v(xdut.sr)=0
 
 .csparam tmax={maxstep}
+.csparam rtol={rtol}
 
 * Stack nodes between two off transistors float at -40 C, where the device models add
 * no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
@@ -61,6 +62,7 @@ option num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.y)
 optran 1 1 1 0 1u 0
 option method=trap
+option reltol=$&rtol
 tran 10n 32u 0 $&tmax
 strcmp notrun $curplot const
 if $notrun = 0
@@ -85,9 +87,12 @@ while k < 32
   let v2uv = v2k * 1e6
   echo "v1_uv_$&k = $&v1uv"
   echo "v2_uv_$&k = $&v2uv"
+  let ybit = 0
   if yk > 1.5
+    let ybit = 1
     let ybits = ybits + 2^(k-2)
   end
+  echo "y_$&k = $&ybit"
   let k = k + 1
 end
 echo "ybits = $&ybits"

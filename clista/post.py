@@ -1,102 +1,107 @@
-"""Figures of the converter benches, from the codes that a deck printed."""
+"""Figures of the converter benches, from the values that ngspice printed."""
 
-import os
+import math
 import re
-import sys
 
-from .codes import CodeError, code_error_lsb, gain_error, offset, worst
+from .codes import VREF, CodeError, code_error_lsb, gain_error, offset, weight_sum, worst
 
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$")
+DOUT_BITS = 19
 
 
 def read_values(text, names):
-    """The values printed as 'name = value' for each of names, once each."""
+    """The number printed as 'name = number' for each of names, exactly once each."""
+    wanted = {name.lower(): name for name in names}
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
-        if match and match.group(1) in names:
-            name, value = match.groups()
-            if name in found and found[name] != value:
-                raise CodeError(f"{name} printed twice with different values")
-            found[name] = value
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = wanted[match.group(1).lower()]
+        if name in found:
+            raise CodeError(f"{name} printed twice")
+        found[name] = match.group(2)
     missing = [name for name in names if name not in found]
     if missing:
         raise CodeError(f"not printed: {', '.join(missing)}")
-    return found
+    return {name: number(name, found[name]) for name in names}
 
 
-def as_int(values, name):
-    text = values[name]
+def number(name, text):
     try:
-        number = float(text)
+        value = float(text)
     except ValueError:
         raise CodeError(f"{name} is not a number: {text!r}") from None
-    if number != number or number in (float("inf"), float("-inf")) or number != int(number):
-        raise CodeError(f"{name} is not a whole code: {text!r}")
-    return int(number)
+    if not math.isfinite(value):
+        raise CodeError(f"{name} is not a finite number: {text!r}")
+    return value
 
 
-def as_float(values, name):
-    try:
-        return float(values[name])
-    except ValueError:
-        raise CodeError(f"{name} is not a number: {values[name]!r}") from None
+def code_from_bits(volts, vddd):
+    """The code on DOUT[18:0], given the voltage of each bit from DOUT0 up."""
+    if len(volts) != DOUT_BITS:
+        raise CodeError(f"{len(volts)} DOUT bits, not {DOUT_BITS}")
+    return bits_value(volts, vddd, "DOUT")
 
 
-def conv_figures(text):
-    """Code error at the two inputs of the conv bench, in LSB."""
-    values = read_values(text, ["osr_n", "vref_v", "vin_pos_v", "code_pos", "vin_neg_v", "code_neg"])
-    n = as_int(values, "osr_n")
-    vref = as_float(values, "vref_v")
-    pos = code_error_lsb(as_int(values, "code_pos"), as_float(values, "vin_pos_v"), n, vref)
-    neg = code_error_lsb(as_int(values, "code_neg"), as_float(values, "vin_neg_v"), n, vref)
-    signed = worst([pos, neg])
-    return {
-        "code_error_pos_signed_lsb": pos,
-        "code_error_neg_signed_lsb": neg,
-        "code_error_signed_lsb": signed,
-        "code_error_lsb": abs(signed),
-    }
+def bits_value(volts, vddd, bus):
+    """An unsigned number from logic levels, least significant bit first."""
+    value = 0
+    for bit, volt in enumerate(volts):
+        if volt > 0.9 * vddd:
+            value += 1 << bit
+        elif volt >= 0.1 * vddd:
+            raise CodeError(f"{bus}{bit} is at {volt:.3g} V, neither level at VDDD = {vddd:g} V")
+    return value
 
 
-def tm_figures(text):
-    """Offset and gain error of the tm bench."""
-    values = read_values(text, ["osr_n", "vref_v", "code01", "code10"])
-    n = as_int(values, "osr_n")
-    vref = as_float(values, "vref_v")
-    code01 = as_int(values, "code01")
-    code10 = as_int(values, "code10")
+def checked_code(code, n):
+    full = weight_sum(n)
+    if not 0 <= code <= full:
+        raise CodeError(f"code {code} is outside 0 to {full} at N = {n}")
+    return code
+
+
+def tm_figures(code01, code10, n, vref=VREF):
+    """Offset and gain error from the two test-mode codes."""
     vos = offset(code01, n, vref)
     gain = gain_error(code01, code10, n, vref)
     return {
-        "offset_signed_uv": vos * 1e6,
         "offset_uv": abs(vos) * 1e6,
-        "gain_error_signed_pct": gain * 100,
+        "offset_signed_uv": vos * 1e6,
         "gain_error_pct": abs(gain) * 100,
+        "gain_error_signed_pct": gain * 100,
     }
 
 
-BENCHES = {"conv": conv_figures, "tm": tm_figures}
+def conv_figures(code_pos, code_neg, vin_pos, vin_neg, n, vref=VREF):
+    """Code error of the two conversions, in LSB."""
+    pos = code_error_lsb(code_pos, vin_pos, n, vref)
+    neg = code_error_lsb(code_neg, vin_neg, n, vref)
+    signed = worst([pos, neg])
+    return {
+        "code_error_lsb": abs(signed),
+        "code_error_signed_lsb": signed,
+        "code_error_pos_signed_lsb": pos,
+        "code_error_neg_signed_lsb": neg,
+    }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m clista.post {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "run.log")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
-        figures = BENCHES[argv[0]](text)
-    except (OSError, CodeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def rank(offsets, seeds):
+    """(seed, offset) pairs by the magnitude of the offset, largest first, each of seeds once."""
+    seeds = list(seeds)
+    if not seeds:
+        raise CodeError("no seeds to rank")
+    given = {}
+    for seed, value in offsets:
+        if seed not in seeds:
+            raise CodeError(f"seed {seed!r} was not ranked")
+        if seed in given:
+            raise CodeError(f"seed {seed} has two offsets")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CodeError(f"seed {seed} has no offset: {value!r}")
+        given[seed] = value
+    missing = [seed for seed in seeds if seed not in given]
+    if missing:
+        raise CodeError(f"no offset for seed {', '.join(map(str, missing))}")
+    return sorted(given.items(), key=lambda pair: (-abs(pair[1]), pair[0]))

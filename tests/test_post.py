@@ -1,30 +1,94 @@
+import math
+
 import pytest
 
 from clista.codes import CodeError
-from clista.post import conv_figures, main, tm_figures
+from clista.post import checked_code, code_from_bits, conv_figures, rank, read_values, tm_figures
 
-CONV = """
+LOG = """
 Note: something ngspice said
-osr_n = 128
-vref_v = 1.5
-vin_pos_v = 0.75
-code_pos = 6098
-vin_neg_v = -0.75
-code_neg = 2028
+drdy1               =  3.250010e-04
+ivdd                =  -2.1e-04 from=  6.7e-05 to=  1.97e-04
+tran_end = 5.8600000000e-04
 """
 
-TM = """
-osr_n = 256
-vref_v = 1.5
-code01 = 16318
-code10 = 24490
-vos1_mv = 2.1
-"""
+
+def bits(code, vddd=1.2, width=19):
+    return [vddd if code >> bit & 1 else 0.0 for bit in range(width)]
+
+
+# PRINTED VALUES
+def test_read_values_known_answer():
+    values = read_values(LOG, ["drdy1", "ivdd", "tran_end"])
+    assert values == {"drdy1": pytest.approx(325.001e-6), "ivdd": pytest.approx(-2.1e-4), "tran_end": pytest.approx(586e-6)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("drdy1 ", "drdy2 "), "not printed: drdy1"),
+    (LOG.replace("3.250010e-04", "nan"), "drdy1"),
+    (LOG.replace("3.250010e-04", "failed"), "drdy1"),
+    (LOG.replace("3.250010e-04", "3.25.0e-04"), "drdy1"),
+    (LOG + "drdy1 = 3.250010e-04\n", "twice"),
+    (LOG + "drdy1 = 3.3e-04\n", "twice"),
+    ("", "not printed"),
+])
+def test_read_values_missing_garbled_or_doubled_fails(text, message):
+    with pytest.raises(CodeError, match=message):
+        read_values(text, ["drdy1", "ivdd"])
+
+
+# CODES
+def test_code_from_bits_known_answer():
+    assert code_from_bits(bits(16318), 1.2) == 16318
+    assert code_from_bits(bits(0), 1.2) == 0
+    assert code_from_bits(bits(2**19 - 1, 1.08), 1.08) == 2**19 - 1
+    # bit 0 is the least significant
+    assert code_from_bits([1.2] + [0.0] * 18, 1.2) == 1
+    assert code_from_bits([0.0] * 18 + [1.2], 1.2) == 2**18
+
+
+@pytest.mark.parametrize("volts", [
+    bits(16318)[:18],
+    bits(16318) + [0.0],
+    bits(16318)[:5] + [0.6] + bits(16318)[6:],
+    bits(16318)[:5] + [1.0] + bits(16318)[6:],
+])
+def test_code_from_bits_garbled_fails(volts):
+    with pytest.raises(CodeError):
+        code_from_bits(volts, 1.2)
+
+
+def test_checked_code_range():
+    assert checked_code(0, 256) == 0
+    assert checked_code(32640, 256) == 32640
+    for code in (-1, 32641, 2**19 - 1):
+        with pytest.raises(CodeError, match="outside 0 to 32640"):
+            checked_code(code, 256)
+
+
+# FIGURES
+def test_tm_known_answer():
+    figures = tm_figures(16318, 24490, 256)
+    count = 3.0 / 32640
+    assert figures["offset_signed_uv"] == pytest.approx(-2 * count * 1e6)
+    assert figures["offset_uv"] == pytest.approx(183.82, abs=0.01)
+    # 10 counts above the ideal 24480 less the -2 counts of offset: 12 counts of 91.9 uV on 0.75 V
+    assert figures["gain_error_signed_pct"] == pytest.approx(12 * count / 0.75 * 100)
+    assert figures["gain_error_pct"] == pytest.approx(0.14706, rel=1e-4)
+
+
+def test_tm_signs_and_magnitudes():
+    figures = tm_figures(16322, 24470, 256)
+    assert figures["offset_signed_uv"] > 0
+    assert figures["gain_error_signed_pct"] < 0
+    assert figures["gain_error_pct"] == -figures["gain_error_signed_pct"]
+    assert figures["offset_uv"] == figures["offset_signed_uv"]
 
 
 def test_conv_known_answer():
-    figures = conv_figures(CONV)
+    figures = conv_figures(6098, 2028, 0.75, -0.75, 128)
     step = 3.0 / 8128 / (24.0 / 128**2)
+    assert step == pytest.approx(0.252, abs=1e-3)
     assert figures["code_error_pos_signed_lsb"] == pytest.approx(2 * step)
     assert figures["code_error_neg_signed_lsb"] == pytest.approx(-4 * step)
     assert figures["code_error_signed_lsb"] == pytest.approx(-4 * step)
@@ -32,45 +96,41 @@ def test_conv_known_answer():
 
 
 def test_conv_worst_in_both_orders():
-    swapped = CONV.replace("code_pos = 6098", "code_pos = 6092").replace("code_neg = 2028", "code_neg = 2033")
-    figures = conv_figures(swapped)
-    assert figures["code_error_signed_lsb"] == figures["code_error_pos_signed_lsb"] < 0
-    assert figures["code_error_lsb"] == pytest.approx(abs(figures["code_error_pos_signed_lsb"]))
+    first = conv_figures(6092, 2033, 0.75, -0.75, 128)
+    assert first["code_error_signed_lsb"] == first["code_error_pos_signed_lsb"] < 0
+    second = conv_figures(6097, 2020, 0.75, -0.75, 128)
+    assert second["code_error_signed_lsb"] == second["code_error_neg_signed_lsb"] < 0
+    assert second["code_error_lsb"] == pytest.approx(abs(second["code_error_neg_signed_lsb"]))
 
 
-def test_tm_known_answer():
-    figures = tm_figures(TM)
-    count = 3.0 / 32640
-    assert figures["offset_signed_uv"] == pytest.approx(-2 * count * 1e6)
-    assert figures["offset_uv"] == pytest.approx(2 * count * 1e6)
-    expected = ((24490 - 16318) * 2 * count / 1.5 - 1) * 100
-    assert figures["gain_error_signed_pct"] == pytest.approx(expected)
-    assert figures["gain_error_pct"] == pytest.approx(abs(expected))
-    assert figures["gain_error_signed_pct"] > 0
+# RANKING
+def test_rank_known_answer():
+    offsets = [(1, 1.2e-3), (2, -4.3e-3), (3, 0.4e-3), (4, 2.0e-3)]
+    assert rank(offsets, range(1, 5)) == [(2, -4.3e-3), (4, 2.0e-3), (1, 1.2e-3), (3, 0.4e-3)]
 
 
-@pytest.mark.parametrize("text", [
-    TM.replace("code10 = 24490", ""),
-    TM.replace("code10 = 24490", "code10 = nan"),
-    TM.replace("code10 = 24490", "code10 = 24490.5"),
-    TM.replace("code10 = 24490", "code10 = 99999"),
-    TM + "code01 = 16319\n",
-    "",
+def test_rank_in_both_orders():
+    assert rank([(1, 3e-3), (2, -1e-3)], [1, 2])[0] == (1, 3e-3)
+    assert rank([(1, -1e-3), (2, 3e-3)], [1, 2])[0] == (2, 3e-3)
+    assert rank([(2, 3e-3), (1, -1e-3)], [1, 2])[0] == (2, 3e-3)
+    assert rank([(1, 1e-3), (2, -3e-3)], [1, 2])[0] == (2, -3e-3)
+    assert rank([(2, -2e-3), (1, 2e-3)], [1, 2])[0] == (1, 2e-3)
+
+
+@pytest.mark.parametrize("offsets, message", [
+    ([(1, 1e-3)], "no offset for seed 2"),
+    ([(1, 1e-3), (2, 2e-3), (2, 3e-3)], "two offsets"),
+    ([(1, 1e-3), (2, math.nan)], "no offset"),
+    ([(1, 1e-3), (2, "2e-3")], "no offset"),
+    ([(1, 1e-3), (2, None)], "no offset"),
+    ([(1, 1e-3), (2, 2e-3), (3, 3e-3)], "not ranked"),
+    ([], "no offset"),
 ])
-def test_tm_garbled_fails(text):
+def test_rank_missing_duplicated_or_garbled_fails(offsets, message):
+    with pytest.raises(CodeError, match=message):
+        rank(offsets, [1, 2])
+
+
+def test_rank_without_seeds_fails():
     with pytest.raises(CodeError):
-        tm_figures(text)
-
-
-def test_main_fails_without_log(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["tm"]) == 1
-    assert main(["nothing"]) == 2
-
-
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(TM)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["tm"]) == 0
-    out = capsys.readouterr().out
-    assert "offset_uv = 183.8" in out
+        rank([], [])

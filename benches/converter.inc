@@ -1,0 +1,59 @@
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+* the reference source, 10 ohm behind 10 nF of board decoupling on each pin
+vrp vrp 0 2.25
+rrp vrp vrefp 10
+crp vrefp 0 10n
+vrn vrn 0 0.75
+rrn vrn vrefn 10
+crn vrefn 0 10n
+
+* INPUTS THROUGH 1 KOHM
+* vin1 until tstep, then vin2
+vip vip 0 pwl(0 {1.5+vin1/2} {tstep} {1.5+vin1/2} {tstep+10n} {1.5+vin2/2})
+rip vip vinp 1k
+vin vin 0 pwl(0 {1.5-vin1/2} {tstep} {1.5-vin1/2} {tstep+10n} {1.5-vin2/2})
+rin vin vinn 1k
+
+* CLOCK AND CONTROLS
+vclk clks 0 pulse(0 {vddd} 0 2n 2n 498n 1000n)
+rclk clks clk 50
+* RSTN rises at trelease
+vrstn rstns 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
+rrstn rstns rstn 1k
+ven ens 0 {vddd}
+ren ens en 1k
+* TM is tm1a tm0a until tstep, then tm1b tm0b
+vtm1 tm1s 0 pwl(0 {tm1a*vddd} {tstep} {tm1a*vddd} {tstep+2n} {tm1b*vddd})
+rtm1 tm1s tm1 1k
+vtm0 tm0s 0 pwl(0 {tm0a*vddd} {tstep} {tm0a*vddd} {tstep+2n} {tm0b*vddd})
+rtm0 tm0s tm0 1k
+vosr1 osr1s 0 {osr1*vddd}
+rosr1 osr1s osr1 1k
+vosr0 osr0s 0 {osr0*vddd}
+rosr0 osr0s osr0 1k
+
+* CONVERTER
+xdut vdd 0 vddd vinp vinn vrefp vrefn clk rsti chop1 chop2 selz selr yd clista
+xctrl 0 clk rstn en tm1 tm0 osr1 osr0 yd
++ dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4
++ dout3 dout2 dout1 dout0 dmode3 dmode2 dmode1 dmode0 drdy bs rsti chop1 chop2 selz selr ctrl
+
+* the non-overlap loop of clkgen needs its state at t = 0, when CK is low
+.nodeset v(xdut.p1d)=0 v(xdut.p2d)={vdd}
+* bias starts in its live state
+.nodeset v(xdut.xbias.nb)=0.75 v(xdut.xbias.pb)=2.4
+
+* STATE AT T = 0
+* The CMFB control nodes connect only to capacitors and gates, so the operating point
+* holds them at these values and releases them when the transient starts. The
+* comparator strobes at t = 0, so its latch gets a defined side, and so do the
+* control latches, which are closed at t = 0 and hold the controller's reset state.
+.ic v(xdut.xint1.xota.cmc)={0.75+cmfb_offset} v(xdut.xint2.xota.cmc)={0.75+cmfb_offset}
+.ic v(xdut.xquant.op)=0 v(xdut.xquant.on)={vdd} v(xdut.y)=0 v(xdut.yb)={vdd}
+.ic v(xdut.rst)={vdd} v(xdut.ch1)=0 v(xdut.ch2)=0 v(xdut.sz)=0 v(xdut.sr)=0
+
+* Stack nodes between two off transistors float at -40 C, where the device models add
+* no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
+.option rshunt=1e13

@@ -1,0 +1,339 @@
+"""Whole-converter benches: the test modes at the worst mismatch seed, and two conversions."""
+
+import argparse
+import os
+import re
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+from .codes import VREF, CodeError
+from .post import DOUT_BITS, bits_value, checked_code, code_from_bits, conv_figures, number, rank, read_values, tm_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# SOLVER
+# Gear stalls at the phase edges, where trapezoidal runs through. The maximum step is
+# 2 ns because 5 ns or more still stops at some phase edge with "timestep too small".
+SOLVER = {"tmax": "20n", "reltol": "1e-3", "method": "trap", "options": "sparse"}
+
+# TIMING
+# RSTN rises in cycle 0 and passes two synchroniser flops, then the controller spends
+# one idle cycle, 64 start-up cycles and two reset cycles before it converts.
+PERIOD = 1e-6
+STROBE = 450e-9                 # comparator strobe, 50 ns before phase 1 ends
+FIRST_CYCLE = 69
+RESET_CYCLES = 2
+OSR_CODES = {128: 0, 256: 1, 512: 2, 1024: 3}
+
+# PRODUCT COUNTS AND INPUTS
+RANK_SEEDS = range(1, 21)
+RANK_CYCLES = 3
+TM_N = 256
+CONV_N = 128
+INPUTS = {"conv": 0.5, "conv_edge": 0.572}    # units of Vref
+
+KIT_SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+READOUT_NODES = ["v(drdy)", *(f"v(dout{bit})" for bit in range(DOUT_BITS)), *(f"v(dmode{bit})" for bit in range(4))]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, stopped early or left out a result."""
+
+
+class Template(string.Template):
+    delimiter = "@"
+
+
+# HEADER
+def mismatch_header(text, seed):
+    """The signoff header with the mismatch section of every kit library and the given seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise CodeError(f"a seed is a whole number from 1, not {seed!r}")
+    found = []
+
+    def section(match):
+        kind, name = match.group(2), match.group(3)
+        if kind not in KIT_SECTIONS:
+            return match.group(0)
+        if name.endswith(("_mismatch", "_stat")):
+            raise CodeError(f"the header already holds section {name} of corner{kind}.lib")
+        found.append(kind)
+        return f"{match.group(1)}{name}_mismatch"
+
+    text = re.sub(r"(?m)^((?i:\.lib)\s+\S*/corner(\w+)\.lib\s+)(\S+)[ \t]*$", section, text)
+    for kind in KIT_SECTIONS:
+        if found.count(kind) != 1:
+            raise CodeError(f"the header loads corner{kind}.lib {found.count(kind)} times, not once")
+
+    option = re.compile(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)\d+\b")
+    if len(option.findall(text)) != 1:
+        raise CodeError("the header does not set the seed exactly once")
+    return option.sub(rf"\g<1>{seed}", text)
+
+
+def header_param(text, name):
+    values = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)
+    if len(values) != 1:
+        raise CodeError(f"the header sets {name} {len(values)} times, not once")
+    return number(name, values[0])
+
+
+# DECKS
+def seconds(value):
+    return f"{value * 1e6:.9g}u"
+
+
+def inline(text, root=ROOT):
+    """Reads in each project file that the text includes, since ngspice does not expand $ROOT."""
+    def include(match):
+        return f"* {match.group(1)}\n" + inline((root / match.group(1)).read_text(), root).rstrip("\n") + "\n"
+
+    text = re.sub(r"(?m)^\.include\s+\$ROOT/(\S+)[ \t]*$", include, text)
+    return text.replace("$ROOT", str(root))
+
+
+def deck(template, fields):
+    text = Template((BENCHES / f"{template}.sp").read_text()).substitute(fields)
+    return inline(text)
+
+
+def transient(stop, nodes=()):
+    lines = ["save " + " ".join(nodes)] if nodes else []
+    lines += [
+        f"option reltol={SOLVER['reltol']} method={SOLVER['method']}",
+        "* a failed operating point must stop the run, never fall back to a transient one",
+        "optran 1 1 1 0 1u 0",
+        f"tran {SOLVER['tmax']} {seconds(stop)} 0 {SOLVER['tmax']}",
+        "strcmp notrun $curplot const",
+        "if $notrun = 0",
+        '  echo "error: operating point failed"',
+        "  quit 1",
+        "end",
+        "let tran_end = time[length(time) - 1]",
+        "print tran_end",
+    ]
+    return "\n".join(lines)
+
+
+def readout(results, vddd):
+    level = f"{vddd / 2:g}"
+    lines = ["* RESULTS", "* DOUT and DMODE hold until the next result, so they are read as DRDY falls"]
+    for result in range(1, results + 1):
+        lines.append(f"meas tran drdy{result} when v(drdy)={level} rise={result}")
+        for bus, width in (("dout", DOUT_BITS), ("dmode", 4)):
+            for bit in range(width):
+                lines.append(f"meas tran r{result}_{bus}{bit} find v({bus}{bit}) when v(drdy)={level} fall={result}")
+    return "\n".join(lines)
+
+
+def common_fields(header, netlist, stop, nodes=()):
+    return {"header": header, "netlist": netlist, "options": f".option {SOLVER['options']}", "transient": transient(stop, nodes)}
+
+
+def osr_fields(n):
+    if n not in OSR_CODES:
+        raise CodeError(f"the controller converts at N = {', '.join(map(str, OSR_CODES))}, not {n!r}")
+    return {"n": n, "osr1": OSR_CODES[n] >> 1, "osr0": OSR_CODES[n] & 1}
+
+
+# RUNS
+# A failed measure leaves its name unprinted, and read_values names it.
+FATAL = re.compile(r"(?im)^(?:.*(?:timestep too small|simulation\(s\) aborted|transient op finished).*|\s*error\b(?!: measure).*)$")
+
+
+def check_run(text, returncode, stop, log):
+    fatal = [match.group(0).strip() for match in FATAL.finditer(text)]
+    if returncode != 0 or fatal:
+        reason = fatal[0] if fatal else f"exit code {returncode}"
+        raise SimulationError(f"ngspice failed in {log}: {reason}")
+    try:
+        end = read_values(text, ["tran_end"])["tran_end"]
+    except CodeError as error:
+        raise SimulationError(f"no transient in {log}: {error}") from None
+    if end < stop * (1 - 1e-9):
+        raise SimulationError(f"the transient of {log} stopped at {end * 1e6:.4g} us of {stop * 1e6:.4g} us")
+
+
+def simulate(text, folder, name, stop):
+    """Runs one deck in folder and returns its log, which must show a whole run."""
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    check_run(text, done.returncode, stop, log)
+    return text
+
+
+def read_codes(text, expected, vddd, n, log):
+    """The code of each result, given (cycle of its DRDY, test mode) for each."""
+    codes = []
+    for result, (cycle, test_mode) in enumerate(expected, 1):
+        try:
+            when = read_values(text, [f"drdy{result}"])[f"drdy{result}"]
+        except CodeError:
+            raise SimulationError(f"no DRDY for result {result} in {log}") from None
+        if abs(when - cycle * PERIOD) > PERIOD / 2:
+            raise SimulationError(f"DRDY of result {result} came at {when * 1e6:.3f} us, not in cycle {cycle}, in {log}")
+        names = [f"r{result}_dout{bit}" for bit in range(DOUT_BITS)] + [f"r{result}_dmode{bit}" for bit in range(4)]
+        values = read_values(text, names)
+        code = code_from_bits([values[name] for name in names[:DOUT_BITS]], vddd)
+        mode = bits_value([values[name] for name in names[DOUT_BITS:]], vddd, "DMODE")
+        if mode != test_mode << 2 | OSR_CODES[n]:
+            raise SimulationError(f"result {result} carries DMODE {mode:04b}, not TM {test_mode:02b} at N = {n}, in {log}")
+        codes.append(checked_code(code, n))
+    return codes
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# TEST MODES
+def rank_offsets(header, netlist, folder, seeds, cycles):
+    """In-situ (ota1, ota2) offsets in volts of each seed, the converter held in reset for cycles."""
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise CodeError(f"the converter is held in reset for a whole number of cycles, not {cycles!r}")
+    text = header.read_text()
+    stop = (cycles - 0.5) * PERIOD
+    offsets = {}
+    for seed in seeds:
+        path = folder / f"header_s{seed:02d}.spice"
+        path.write_text(mismatch_header(text, seed))
+        fields = common_fields(path, netlist, stop) | {"tmeasure": seconds((cycles - 1) * PERIOD + STROBE)}
+        log = simulate(deck("tm_rank", fields), folder, f"rank_s{seed:02d}", stop)
+        values = read_values(log, ["vos1", "vos2"])
+        offsets[seed] = (values["vos1"], values["vos2"])
+        progress(f"seed {seed}: ota1 offset {values['vos1'] * 1e3:.4f} mV, ota2 offset {values['vos2'] * 1e3:.4f} mV")
+    return offsets
+
+
+def tm(header, netlist, folder, seeds=RANK_SEEDS, cycles=RANK_CYCLES, n=TM_N):
+    """Offset and gain error at the seed with the largest in-situ ota1 offset."""
+    vddd = header_param(header.read_text(), "vddd")
+    seeds = list(seeds)
+    offsets = rank_offsets(header, netlist, folder, seeds, cycles)
+    ordered = rank([(seed, pair[0]) for seed, pair in offsets.items()], seeds)
+    seed = ordered[0][0]
+    progress(f"converting at seed {seed}")
+
+    # TM=01 changes to TM=10 in the first reset cycle after the first result, and the
+    # change restarts the reset, so the second result takes one cycle more.
+    first = FIRST_CYCLE + n
+    second = first + RESET_CYCLES + 1 + n
+    stop = (second + 2) * PERIOD
+    fields = common_fields(folder / f"header_s{seed:02d}.spice", netlist, stop, READOUT_NODES) | osr_fields(n) | {
+        "tstep": seconds((first + 0.5) * PERIOD),
+        "readout": readout(2, vddd),
+        "treset": seconds((FIRST_CYCLE - RESET_CYCLES - 1) * PERIOD + STROBE),
+        "tfirst": seconds(FIRST_CYCLE * PERIOD + STROBE),
+    }
+    log = folder / "tm.log"
+    text = simulate(deck("tm", fields), folder, "tm", stop)
+    code01, code10 = read_codes(text, [(first, 0b01), (second, 0b10)], vddd, n, log)
+    values = read_values(text, ["vos1", "vos2", "first_v1p", "first_v1n", "first_v2p", "first_v2n"])
+
+    figures = tm_figures(code01, code10, n)
+    figures |= {"code01": code01, "code10": code10, "seed": seed, "vos1_seed_mv": offsets[seed][0] * 1e3}
+    figures |= {f"rank_vos1_mv_s{each:02d}": value * 1e3 for each, value in ordered}
+    figures |= {
+        "vos1_mv": values["vos1"] * 1e3,
+        "vos2_mv": values["vos2"] * 1e3,
+        "vocm1_v": (values["first_v1p"] + values["first_v1n"]) / 2,
+        "vocm2_v": (values["first_v2p"] + values["first_v2n"]) / 2,
+    }
+    return figures
+
+
+# CONVERSIONS
+def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offset=0.0, name="conv"):
+    """Conversions of +vin then -vin (V), and the supply current of the first."""
+    vddd = header_param(header.read_text(), "vddd")
+    first = FIRST_CYCLE + n
+    second = first + RESET_CYCLES + n
+    stop = (second + 2) * PERIOD
+    fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
+        "vin": f"{vin:g}",
+        "cmfb_offset": f"{cmfb_offset:g}",
+        "tstep": seconds((first + 0.5) * PERIOD),
+        "readout": readout(2, vddd),
+        "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
+        "tdone": seconds(first * PERIOD),
+    }
+    log = folder / f"{name}.log"
+    text = simulate(deck("conv", fields), folder, name, stop)
+    code_pos, code_neg = read_codes(text, [(first, 0), (second, 0)], vddd, n, log)
+    values = read_values(text, ["ivdd", "v1swing", "v2swing"])
+    drawn = -values["ivdd"]
+    if drawn <= 0:
+        raise SimulationError(f"VDD delivers no current in {log} ({drawn * 1e6:.3g} uA)")
+
+    figures = conv_figures(code_pos, code_neg, vin, -vin, n)
+    figures |= {
+        "code_pos": code_pos,
+        "code_neg": code_neg,
+        "iavg_ua": drawn * 1e6,
+        "v1_swing_vref": values["v1swing"] / VREF,
+        "v2_swing_vref": values["v2swing"] / VREF,
+    }
+    return figures
+
+
+def cmfb_start(header, netlist, folder, vin, cmfb_offset, n=CONV_N):
+    """conv, then conv again with both CMFB storage nodes started cmfb_offset (V) away."""
+    plain = conv(header, netlist, folder, vin, n)
+    moved = conv(header, netlist, folder, vin, n, cmfb_offset, "conv_cmfb")
+    shift_pos = moved["code_pos"] - plain["code_pos"]
+    shift_neg = moved["code_neg"] - plain["code_neg"]
+    return plain | {
+        "cmfb_code_pos": moved["code_pos"],
+        "cmfb_code_neg": moved["code_neg"],
+        "cmfb_shift_pos_counts": shift_pos,
+        "cmfb_shift_neg_counts": shift_neg,
+        "cmfb_shift_counts": max(abs(shift_pos), abs(shift_neg)),
+    }
+
+
+# COMMAND
+def environment():
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise CodeError(f"{name} is not set; run this bench through signoff")
+        paths.append(Path(value).resolve())
+    header, netlist, folder = paths
+    if ".subckt" not in netlist.read_text().lower():
+        raise CodeError(f"{netlist} holds no subcircuit")
+    return header, netlist, folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m clista.converter", description="Whole-converter benches at one signoff corner")
+    parser.add_argument("bench", choices=["tm", *INPUTS])
+    parser.add_argument("--cmfb-offset", type=float, metavar="VOLTS",
+                        help="convert again with both CMFB storage nodes started this far from 0.75 V, and print the code shift")
+    args = parser.parse_args(argv)
+    if args.bench == "tm" and args.cmfb_offset is not None:
+        parser.error("--cmfb-offset applies to the conversions only")
+    try:
+        header, netlist, folder = environment()
+        if args.bench == "tm":
+            figures = tm(header, netlist, folder)
+        elif args.cmfb_offset is None:
+            figures = conv(header, netlist, folder, INPUTS[args.bench] * VREF)
+        else:
+            figures = cmfb_start(header, netlist, folder, INPUTS[args.bench] * VREF, args.cmfb_offset)
+    except (CodeError, SimulationError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
