@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 .PHONY: all views netlists check clean
 
 all: views
-	signoff sim $(LONG) conv --corner tt
+	signoff sim signoff/clista.toml conv --corner tt
 
 views: netlists cosim
 
@@ -56,25 +56,34 @@ logic-reset:
 	vvp -n $(SIGNOFF_DIR)/ctrl_reset_tb.vvp
 
 # LONG CONVERTER RUNS
-# Too long for CI; each result is recorded in doc/runs.md, failures too.
+# Outside CI; each result is recorded in doc/runs.md, failures too.
 LONG := benches/long.toml
 CORNER ?= tt
-SAMPLES ?= 1
-MAXSTEP ?= 5n
+MAXSTEP ?= 20n
+RTOL ?= 1e-3
 
-.PHONY: conv conv-edge tm timing
+.PHONY: conv conv-edge tm cmfb-start timing step-check
 
 conv: views
-	signoff sim $(LONG) conv --corner $(CORNER)
+	signoff sim signoff/clista.toml conv --corner $(CORNER)
+
+tm: views
+	signoff sim signoff/clista.toml tm --corner $(CORNER)
 
 conv-edge: views
 	signoff sim $(LONG) conv_edge --corner $(CORNER)
 
-tm: views
-	signoff sim $(LONG) tm --corner $(CORNER) --samples $(SAMPLES)
+cmfb-start: views
+	signoff sim $(LONG) conv_cmfb --corner tt
 
 timing: views
-	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP)
+	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL)
+
+# The check runs the 32 cycles twice, at the 2 ns reference and at the step under test.
+step-check: views
+	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=2n --at rtol=1e-4 --out $(BUILD)/step/reference
+	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL) --out $(BUILD)/step/test
+	$(PYTHON) -m clista.stepcheck $(BUILD)/step/reference/spec/conv_step/*/run.log $(BUILD)/step/test/spec/conv_step/*/run.log
 
 # CHECK
 check: views

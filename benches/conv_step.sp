@@ -54,8 +54,8 @@ xdut vdd 0 vddd vinp vinn vrefp vrefn clk rsti chop1 chop2 selz selr yd clista
 * Stack nodes between two off transistors float at -40 C, where the device models add
 * no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
 .option rshunt=1e13
-* KLU ran further than the default solver before a step failure
-.option klu
+* the same solver as the converter benches
+.option sparse
 
 .control
 option num_threads=1
@@ -64,6 +64,7 @@ optran 1 1 1 0 1u 0
 option method=trap
 option reltol=$&rtol
 tran 10n 32u 0 $&tmax
+rusage all
 strcmp notrun $curplot const
 if $notrun = 0
   echo "error: operating point failed"

@@ -1,7 +1,6 @@
-test modes: offset (TM=01) then gain (TM=10), N = @n
-* The input is held at +0.6 Vref through its 1 kohm resistors in both conversions, so a
-* test mode that leaves an input switch closed shows up in the codes. TM steps to 10
-* in the first reset cycle after the TM=01 result.
+test mode TM=@tm1@tm0 from power-up, N = @n
+* The input is held at +0.6 Vref through its 1 kohm resistors, so a test mode that
+* leaves an input switch closed shows up in the code.
 
 .include @header
 .include @netlist
@@ -11,8 +10,8 @@ test modes: offset (TM=01) then gain (TM=10), N = @n
 .include $ROOT/spice/ctrl.inc
 .include $ROOT/benches/converter.inc
 
-.param vin1=0.9 vin2=0.9 tm1a=0 tm0a=1 tm1b=1 tm0b=0 osr1=@osr1 osr0=@osr0
-.param tstep=@tstep trelease=250n cmfb_offset=0
+.param vin1=0.9 vin2=0.9 tm1a=@tm1 tm0a=@tm0 tm1b=@tm1 tm0b=@tm0 osr1=@osr1 osr0=@osr0
+.param tstep=1 trelease=250n cmfb_offset=0
 @options
 
 .control

@@ -3,7 +3,8 @@ Design review
 
 The first plan was reviewed before any design work, by reviewers who had only the
 requirements and the plan. They worked cases by hand and with an ideal behavioural
-loop, and ran no circuit simulation. A second review of the plan added cases S1 to S3.
+loop, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
+and a review of the changed budgets after the first converter runs added R13 to R17.
 Every case below was taken into the design. The last column names the bench, row or
 test that covers it now.
 
@@ -22,8 +23,8 @@ test that covers it now.
        negative fails. The supply current prints negative from ngspice.
      - blocker
      - Every such figure is printed as a magnitude, and the signed value under another
-       name (``offset_signed_uv``, ``gain_error_signed_pct``, ``code_error_signed_lsb``,
-       ``ivdd_signed_ua``).
+       name (``offset_signed_uv``, ``gain_error_signed_pct``, ``code_error_signed_lsb``).
+       The supply current is printed as the current drawn from VDD (``iavg_ua``).
      - ``tests/test_codes.py`` and ``tests/test_post.py`` (known answers, both orders,
        garbled and missing input). tm and conv print no negative bounded figure.
    * - R2
@@ -130,3 +131,44 @@ test that covers it now.
      - tm holds the inputs at +0.6 Vref through their 1 kohm resistors in both
        conversions.
      - ``offset`` and ``gain_error`` (tm runs outside CI).
+   * - R13
+     - The kit draws mismatch per instance in netlist order, so seed K in a lone ota1
+       deck is another die than seed K in the converter, and converting at the seed
+       that is worst for the lone OTA simulates a typical die.
+     - blocker
+     - tm ranks seeds 1 to 20 by the in-situ ota1 offset of the converter's own netlist
+       held in reset, then converts at the worst seed.
+     - ``tm`` prints the chosen seed, its offset and the 20 ranked offsets.
+       ``tests/test_converter.py`` tests the mismatch header, the ranking (known answer,
+       both orders, garbled and missing input) and that the ranking and tm decks share
+       one netlist.
+   * - R14
+     - A post script gets no ``$SIGNOFF_HEADER``, so a conv post that runs block benches
+       and the model would fail at every corner.
+     - major
+     - conv is a command bench, like tm, and will print ``agree_lsb`` beside
+       ``code_error_lsb`` once the model exists.
+     - The rows ``code_error_tt``, ``code_error`` and ``supply_current`` at every corner.
+       ``agreement`` is listed in ``signoff/pending`` until the model exists.
+   * - R15
+     - The levers of the CPU budget do not multiply, and the profile explains only 17 of
+       the 26 s measured a cycle.
+     - major
+     - Each lever is measured alone once the stall is gone, and the CI budget is sized
+       again from the measured rate.
+     - ``doc/notes/converter-speed.md`` (each lever at tt, the step check, seconds a
+       cycle at tt and ff_hot).
+   * - R16
+     - CI costs about 95 + 50 t core-minutes at t seconds a cycle, past CI's time on two
+       cores above 3 s a cycle.
+     - major
+     - No row limits seconds. tm and conv set minutes to twice their measured time, and
+       the wall time and core-minutes of CI are recorded with every change to them.
+     - ``doc/notes/converter-speed.md`` and ``doc/runs.md``.
+   * - R17
+     - If ``make check`` built through the conversion of ``make``, CI would pay for one
+       more conversion that no budget holds.
+     - minor
+     - ``make`` runs conv at tt after the builds. ``make check`` runs the builds, the
+       Python tests and ``signoff run``, never that conversion.
+     - The Makefile.

@@ -90,7 +90,7 @@ def fields(template):
     base = converter.common_fields("/run/header.spice", "/run/cells.spice", 330e-6, converter.READOUT_NODES)
     extra = {
         "tm_rank": {"tmeasure": "2.45u"},
-        "tm": converter.osr_fields(256) | {"tstep": "325.5u", "readout": converter.readout(2, 1.2), "treset": "66.45u", "tfirst": "69.45u"},
+        "tm": converter.osr_fields(256) | {"tm1": 0, "tm0": 1, "readout": converter.readout(1, 1.2), "treset": "66.45u", "tfirst": "69.45u"},
         "conv": converter.osr_fields(128) | {"vin": "0.75", "cmfb_offset": "0", "tstep": "197.5u", "readout": converter.readout(2, 1.2),
                                              "tstart": "67u", "tdone": "197u"},
     }
@@ -193,12 +193,20 @@ def fake_simulate(codes, current=-210e-6):
         if name.startswith("rank_s"):
             seed = int(re.search(r"(?m)^\.option seed=(\d+) ", (folder / f"header_s{name[6:]}.spice").read_text())[1])
             return log + f"vos1 = {OFFSETS[seed]:e}\nvos2 = {-OFFSETS[seed] / 2:e}\n"
-        if name == "tm":
-            log += result_lines(1, 325, codes[0], 0b0101) + result_lines(2, 584, codes[1], 0b1001)
+        if name in ("tm01", "tm10"):
+            log += result_lines(1, 325, codes[0], 0b0101) if name == "tm01" else result_lines(1, 325, codes[1], 0b1001)
             return log + "vos1 = -4.1e-3\nvos2 = 2.1e-3\nfirst_v1p = 1.52\nfirst_v1n = 1.48\nfirst_v2p = 1.41\nfirst_v2n = 1.45\n"
         log += result_lines(1, 197, codes[0], 0) + result_lines(2, 327, codes[1], 0)
         return log + f"ivdd = {current:e} from= 6.7e-05 to= 1.97e-04\nv1swing = 1.2\nv2swing = 1.35\n"
     return simulate
+
+
+def patch_simulate(monkeypatch, simulate):
+    def simulate_all(runs, folder, parallel=2):
+        return {name: simulate(text, folder, name, stop) for text, name, stop in runs}
+
+    monkeypatch.setattr(converter, "simulate", simulate)
+    monkeypatch.setattr(converter, "simulate_all", simulate_all)
 
 
 @pytest.fixture
@@ -212,11 +220,13 @@ def run_folder(tmp_path, monkeypatch):
 
 
 def test_tm_picks_the_largest_offset(run_folder, monkeypatch):
-    monkeypatch.setattr(converter, "simulate", fake_simulate([16318, 24490]))
+    patch_simulate(monkeypatch, fake_simulate([16318, 24490]))
     figures = converter.tm(run_folder / "header.spice", run_folder / "cells.spice", run_folder, [1, 2, 3], 1)
     assert figures["seed"] == 2
     assert "seed=2 " in (run_folder / "header_s02.spice").read_text()
-    assert ".include " + str(run_folder / "header_s02.spice") in (run_folder / "tm.sp").read_text()
+    assert ".include " + str(run_folder / "header_s02.spice") in (run_folder / "tm01.sp").read_text()
+    assert ".include " + str(run_folder / "header_s02.spice") in (run_folder / "tm10.sp").read_text()
+    assert ".param vin1=0.9 vin2=0.9 tm1a=1 tm0a=0 tm1b=1 tm0b=0" in (run_folder / "tm10.sp").read_text()
     assert figures["vos1_seed_mv"] == pytest.approx(-4.3)
     assert list(figures)[-7:-4] == ["rank_vos1_mv_s02", "rank_vos1_mv_s03", "rank_vos1_mv_s01"]
     assert figures["offset_uv"] == pytest.approx(183.82, abs=0.01)
@@ -227,7 +237,7 @@ def test_tm_picks_the_largest_offset(run_folder, monkeypatch):
 
 
 def test_rank_deck_times(run_folder, monkeypatch):
-    monkeypatch.setattr(converter, "simulate", fake_simulate([16318, 24490]))
+    patch_simulate(monkeypatch, fake_simulate([16318, 24490]))
     converter.rank_offsets(run_folder / "header.spice", run_folder / "cells.spice", run_folder, [1], 3)
     text = (run_folder / "rank_s01.sp").read_text()
     step = converter.SOLVER["tmax"]
@@ -237,7 +247,7 @@ def test_rank_deck_times(run_folder, monkeypatch):
 
 
 def test_conv_known_answer(run_folder, monkeypatch):
-    monkeypatch.setattr(converter, "simulate", fake_simulate([6098, 2028]))
+    patch_simulate(monkeypatch, fake_simulate([6098, 2028]))
     figures = converter.conv(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75)
     assert figures["code_pos"] == 6098 and figures["code_neg"] == 2028
     assert figures["code_error_lsb"] == pytest.approx(4 * 0.252, abs=0.01)
@@ -248,7 +258,7 @@ def test_conv_known_answer(run_folder, monkeypatch):
 
 
 def test_conv_without_supply_current_fails(run_folder, monkeypatch):
-    monkeypatch.setattr(converter, "simulate", fake_simulate([6098, 2028], current=1e-6))
+    patch_simulate(monkeypatch, fake_simulate([6098, 2028], current=1e-6))
     with pytest.raises(SimulationError, match="no current"):
         converter.conv(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75)
 
@@ -259,7 +269,7 @@ def test_cmfb_start_shift(run_folder, monkeypatch):
     def simulate(text, folder, name, stop):
         return fake_simulate(next(runs))(text, folder, name, stop)
 
-    monkeypatch.setattr(converter, "simulate", simulate)
+    patch_simulate(monkeypatch, simulate)
     figures = converter.cmfb_start(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75, 0.3)
     assert figures["cmfb_shift_pos_counts"] == -1 and figures["cmfb_shift_neg_counts"] == 2
     assert figures["cmfb_shift_counts"] == 2
@@ -269,7 +279,7 @@ def test_cmfb_start_shift(run_folder, monkeypatch):
 
 # COMMAND
 def test_main_prints_figures(run_folder, monkeypatch, capsys):
-    monkeypatch.setattr(converter, "simulate", fake_simulate([6098, 2028]))
+    patch_simulate(monkeypatch, fake_simulate([6098, 2028]))
     assert converter.main(["conv_edge"]) == 0
     out = capsys.readouterr().out
     assert "code_pos = 6098\n" in out and re.search(r"(?m)^code_error_lsb = \d", out)
@@ -280,7 +290,7 @@ def test_main_fails_on_a_failed_run(run_folder, monkeypatch, capsys):
     def simulate(text, folder, name, stop):
         raise SimulationError("ngspice failed in conv.log: Timestep too small")
 
-    monkeypatch.setattr(converter, "simulate", simulate)
+    patch_simulate(monkeypatch, simulate)
     assert converter.main(["conv"]) == 1
     assert "Timestep too small" in capsys.readouterr().err
 
@@ -289,3 +299,30 @@ def test_main_fails_without_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert converter.main(["tm"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def tiny_deck(stop):
+    return f"""tiny
+v1 a 0 1
+r1 a b 1k
+c1 b 0 1n
+.control
+tran 10n {stop}
+let tran_end = time[length(time) - 1]
+print tran_end
+.endc
+.end
+"""
+
+
+def test_simulate_all_runs_side_by_side(tmp_path):
+    runs = [(tiny_deck("1u"), "one", 1e-6), (tiny_deck("2u"), "two", 2e-6), (tiny_deck("3u"), "three", 3e-6)]
+    logs = converter.simulate_all(runs, tmp_path, parallel=2)
+    assert sorted(logs) == ["one", "three", "two"]
+    assert converter.read_values(logs["three"], ["tran_end"])["tran_end"] == pytest.approx(3e-6)
+
+
+def test_simulate_all_fails_on_a_short_run(tmp_path):
+    runs = [(tiny_deck("1u"), "whole", 1e-6), (tiny_deck("1u"), "short", 2e-6)]
+    with pytest.raises(SimulationError, match="stopped at 1 us"):
+        converter.simulate_all(runs, tmp_path, parallel=2)

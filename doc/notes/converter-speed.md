@@ -1,0 +1,40 @@
+# Converter simulation speed and the step check
+
+The whole converter was measured at tt on the schematic with benches/conv_step.sp (32 cycles, no controller, chop sign +1, input +0.5 Vref). Every run here used one ngspice thread. The machine was shared with three to seven other ngspice runs, so seconds are only good to about 30 %, and time points and Newton iterations are the firmer figures.
+
+## What a cycle costs
+
+`rusage all` on the first converter gave about 5 ms of device evaluation per Newton iteration (about 3000 circuit equations, almost all of it in the PSP and r3_cmc evaluations) and 3.5 to 4.5 iterations per time point. The run time is set by the time points. A histogram of the accepted points modulo the clock period showed that with a 20 ns maximum step and reltol 1e-4 about 90 % of the points fall in the 10 ns after each of the nine phase edges and the strobe, and only 50 points a cycle are the step cap itself.
+
+## Levers, each alone
+
+The first set of runs replaced clkgen by ideal phase sources (2 ns edges, the same timing), because the drawn clkgen stalled at any step above 2 ns. This is a diagnostic deck kept in the run folder, not a product bench.
+
+| Run (tt, 32 cycles unless noted) | Max step | reltol | Points a cycle | Seconds a cycle | Step check against the 2 ns run |
+|---|---|---|---|---|---|
+| R0, reference | 2 ns | 1e-4 | 890 | 17.4 | reference |
+| R1, tighter reference | 2 ns | 3e-5 | 1100 | 20.0 | v1 71 uV, v2 488 uV apart from R0 |
+| T5, stall removed | 20 ns | 1e-4 | 480 | 14.7 | v1 118 uV, v2 790 uV |
+| T6 | 20 ns | 3e-4 | 334 | 9.1 | v1 987 uV, v2 6.8 mV |
+| G1 | 20 ns | 1e-3 | 218 | 6.4 | v1 580 uV, v2 5.5 mV |
+| C3 | 20 ns | 3e-3 | 175 | 3.9 | 14 decisions differ |
+| T1, trtol 70 | 20 ns | 1e-4 | 218 | 7.3 | v1 807 uV, v2 7.0 mV |
+| L3, 6 cycles | 50 ns | 1e-3 | 200 | 5.6 | not run |
+| H1, 6 cycles, bypass on | 20 ns | 3e-3 | 177 | 4.9 | not run (bypass changed nothing) |
+| L2, 6 cycles, gear | 20 ns | 1e-3 | 303 | 10.3 | not run |
+
+- The maximum step alone (T5 against R0) saves only 15 %, because the edges take the points.
+- reltol is the strong lever: 1e-3 takes 2.2 times fewer points than 1e-4 at the same step.
+- Gear takes about 40 % more points than trapezoidal integration at the same tolerance.
+- xmu 0.45 (some damping of the trapezoidal rule) and bypass changed neither the points nor the result.
+
+## The step check
+
+The check asks for the same decisions as a 2 ns run and v1 and v2 within 10 uV at every strobe over 32 cycles. No faster setting passed it, but neither does the 2 ns reference itself: tightening reltol from 1e-4 to 3e-5 at the same 2 ns step moved v1 by 71 uV and v2 by 488 uV at the 30th strobe (R1 against R0). Every difference grows steadily from cycle to cycle, so it is a small charge error per cycle, not noise. Against R1, the 20 ns step at reltol 1e-4 (T5) is closer than R0 is (46 uV on v1), and reltol 1e-3 (G1) drifts v1 by about 17 uV a cycle.
+
+A charge error e on v1 each cycle acts on the code like an input offset of e/b, with b = 1/2, so:
+
+- reltol 1e-4 at 2 ns or 20 ns: under 5 uV of input offset,
+- reltol 1e-3 at 20 ns: about 35 uV of input offset, about 0.02 LSB at N = 128 and 9 % of the 400 uV offset limit. It cancels in the gain error, which is a difference of two codes.
+
+A drift of v2 is shaped by the second integrator and does not reach the code. The 10 uV criterion is therefore tighter than the simulator's own tolerance, and it stays open as a listed item (step_check in signoff/pending) with these figures.
