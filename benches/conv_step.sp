@@ -63,6 +63,7 @@ save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.y)
 optran 1 1 1 0 1u 0
 option method=trap
 option reltol=$&rtol
+let tlast = 0
 tran 10n 32u 0 $&tmax
 rusage all
 strcmp notrun $curplot const

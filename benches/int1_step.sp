@@ -57,7 +57,7 @@ rhi4 his selrb 1k
 xint1 vdd 0 vinp vinn vrefp vrefn vcm ib1 v1p v1n tap tbp tan tbn
 + p1 p1b p1d p1db p2 p2b p2d p2db y yb rst rstb chop chopb selz selzb selr selrb int1
 xint2 vdd 0 v1p v1n vcm ib2 v2p v2n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb chop chopb int2
-xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1 p1b p2 p2b stb yq yqb quant
+xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1d p1db p2 p2b stb yq yqb quant
 
 * the non-overlap loop of clkgen needs its state at t = 0, when CK is low
 .nodeset v(p1d)=0 v(p2d)={vdd}
@@ -85,6 +85,7 @@ optran 1 1 1 0 1u 0
 * gear stalls at the phase edges here, where trapezoidal runs through, and a
 * maximum step above 1 ns still stops at some phase edge at ss_cold
 option method=trap
+let tlast = 0
 tran 1n 14u 0 1n
 strcmp notrun $curplot const
 if $notrun = 0
