@@ -59,7 +59,8 @@ rv1n innsrc v1n 500
 rv2n innsrc v2n 500
 
 * QUANTIZER
-xq vddq 0 uap ubp uan ubn v1p v1n v2p v2n vcm p1 p1b p2 p2b stb y yb quant
+* the tap switches run on the delayed phase 1, as in the converter
+xq vddq 0 uap ubp uan ubn v1p v1n v2p v2n vcm p1d p1db p2 p2b stb y yb quant
 * the comparator evaluates at the operating point, so it and the latch start from y = 0
 .ic v(y)=0 v(yb)={vdd} v(xq.op)=0 v(xq.on)={vdd}
 
@@ -151,6 +152,7 @@ meas tran p2d_fall when v(p2d)=$&vmid fall=1 from=$&p2_rise
 meas tran p2db_rise when v(p2db)=$&vmid rise=1 from=$&p2_rise
 meas tran p1_rise when v(p1)=$&vmid rise=1 from=$&p2_rise
 meas tran p1b_fall when v(p1b)=$&vmid fall=1 from=$&p2_rise
+meas tran p2_fall when v(p2)=$&vmid fall=1 from=$&p2_rise
 let gap = p2_rise - p1d_fall
 if p2b_fall - p1db_rise lt gap
   let gap = p2b_fall - p1db_rise
@@ -187,6 +189,7 @@ let margin_ns = margin*1e9
 let wrong_decisions = wrong
 let gap_ns = gap*1e9
 let strobe_lead_ns = (p1_fall - stb_2)*1e9
+let phase2_ns = (p2_fall - p2_rise)*1e9
 let phase_edge_ns = edge*1e9
 let quant_iavg_ua = -iq*1e6
 let clock_iavg_ua = -(ik + il + ir)*1e6
@@ -194,6 +197,7 @@ echo "margin_ns = $&margin_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "gap_ns = $&gap_ns"
 echo "strobe_lead_ns = $&strobe_lead_ns"
+echo "phase2_ns = $&phase2_ns"
 echo "phase_edge_ns = $&phase_edge_ns"
 echo "quant_iavg_ua = $&quant_iavg_ua"
 echo "clock_iavg_ua = $&clock_iavg_ua"

@@ -11,3 +11,5 @@ We reduced the case to clkgen and the clock's lvlup with their phase loads, run 
 - The RC delay and its inverter alone, driven by an ideal clock: 200 cycles ran through in 3 s.
 
 The failure time follows the RC node and not the gates after it, and it needs the real clock edge that lvlup gives. The cause inside the models or the solver is not found. The converter decks run trapezoidal integration with the KLU solver and a 2 ns maximum step, and int1_step a 1 ns step, because the 2 ns step still stopped int1_step at ss_cold at 3.56 us. These settings set the converter's runtime (doc/runs.md).
+
+The stall came from clkgen's RC delay, whose node ramped for about 50 ns after each falling clock edge and then tipped a weak inverter and the gates after it inside one long step. clkgen now takes its strobe lead and non-overlap gap from short inverter chains with no resistor or capacitor, and conv_step then runs 32 cycles with a 20 ns maximum step at tt, ss_cold and ff_hot (schematic). The design, its timing and those runs are in the note "Clock generator delay stalls the converter transient".
