@@ -1,6 +1,5 @@
-converter at +@vin V then -@vin V, N = @n
-* The start-up reset, then two conversions back to back. The input steps inside
-* the reset cycles of the second conversion.
+converter at @vin V, N = @n
+* The start-up reset, then one conversion.
 
 .include @header
 .include @netlist
@@ -10,8 +9,8 @@ converter at +@vin V then -@vin V, N = @n
 .include $ROOT/spice/ctrl.inc
 .include $ROOT/benches/converter.inc
 
-.param vin1=@vin vin2=-@vin tm1a=0 tm0a=0 tm1b=0 tm0b=0 osr1=@osr1 osr0=@osr0
-.param tstep=@tstep trelease=250n cmfb_offset=@cmfb_offset
+.param vin1=@vin vin2=@vin tm1a=0 tm0a=0 tm1b=0 tm0b=0 osr1=@osr1 osr0=@osr0
+.param tstep=1 trelease=250n cmfb_offset=@cmfb_offset
 @options
 
 .control

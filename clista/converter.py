@@ -15,9 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # SOLVER
-# Gear stalls at the phase edges, where trapezoidal runs through. The maximum step is
-# 2 ns because 5 ns or more still stops at some phase edge with "timestep too small".
-SOLVER = {"tmax": "20n", "reltol": "1e-3", "method": "trap", "options": "sparse"}
+# The bridges of the controller would cut trtol to 1 (xtrtol), and cshunt gives the
+# internal nodes of the device models a state. The conversions run at reltol 1e-4,
+# where no stall has been seen; the test modes at 1e-3, because at 1e-4 they take
+# longer than CI allows, at the risk of a "timestep too small" stall.
+SOLVER = {"tmax": "20n", "reltol": "1e-3", "method": "trap", "options": "sparse xtrtol=7 cshunt=1e-16"}
+CONV_SOLVER = SOLVER | {"reltol": "1e-4"}
 
 # TIMING
 # RSTN rises in cycle 0 and passes two synchroniser flops, then the controller spends
@@ -100,13 +103,13 @@ def deck(template, fields):
     return inline(text)
 
 
-def transient(stop, nodes=()):
+def transient(stop, nodes=(), solver=SOLVER):
     lines = ["save " + " ".join(nodes)] if nodes else []
     lines += [
-        f"option reltol={SOLVER['reltol']} method={SOLVER['method']}",
+        f"option reltol={solver['reltol']} method={solver['method']}",
         "* a failed operating point must stop the run, never fall back to a transient one",
         "optran 1 1 1 0 1u 0",
-        f"tran {SOLVER['tmax']} {seconds(stop)} 0 {SOLVER['tmax']}",
+        f"tran {solver['tmax']} {seconds(stop)} 0 {solver['tmax']}",
         "strcmp notrun $curplot const",
         "if $notrun = 0",
         '  echo "error: operating point failed"',
@@ -129,8 +132,8 @@ def readout(results, vddd):
     return "\n".join(lines)
 
 
-def common_fields(header, netlist, stop, nodes=()):
-    return {"header": header, "netlist": netlist, "options": f".option {SOLVER['options']}", "transient": transient(stop, nodes)}
+def common_fields(header, netlist, stop, nodes=(), solver=SOLVER):
+    return {"header": header, "netlist": netlist, "options": f".option {solver['options']}", "transient": transient(stop, nodes, solver)}
 
 
 def osr_fields(n):
@@ -277,34 +280,38 @@ def tm(header, netlist, folder, seeds=RANK_SEEDS, cycles=RANK_CYCLES, n=TM_N):
 
 # CONVERSIONS
 def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offset=0.0, name="conv"):
-    """Conversions of +vin then -vin (V), and the supply current of the first."""
+    """Conversions of +vin and of -vin (V), each from power-up, and the supply current of the first."""
     vddd = header_param(header.read_text(), "vddd")
     first = FIRST_CYCLE + n
-    second = first + RESET_CYCLES + n
-    stop = (second + 2) * PERIOD
-    fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
-        "vin": f"{vin:g}",
-        "cmfb_offset": f"{cmfb_offset:g}",
-        "tstep": seconds((first + 0.5) * PERIOD),
-        "readout": readout(2, vddd),
-        "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
-        "tdone": seconds(first * PERIOD),
-    }
-    log = folder / f"{name}.log"
-    text = simulate(deck("conv", fields), folder, name, stop)
-    code_pos, code_neg = read_codes(text, [(first, 0), (second, 0)], vddd, n, log)
-    values = read_values(text, ["ivdd", "v1swing", "v2swing"])
+    stop = (first + 2) * PERIOD
+
+    # The two inputs run side by side, each from power-up, to halve the wall time.
+    runs = []
+    for sign, value in (("pos", vin), ("neg", -vin)):
+        fields = common_fields(header, netlist, stop, READOUT_NODES, CONV_SOLVER) | osr_fields(n) | {
+            "vin": f"{value:g}",
+            "cmfb_offset": f"{cmfb_offset:g}",
+            "readout": readout(1, vddd),
+            "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
+            "tdone": seconds(first * PERIOD),
+        }
+        runs.append((deck("conv", fields), f"{name}_{sign}", stop))
+    logs = simulate_all(runs, folder)
+    (code_pos,) = read_codes(logs[f"{name}_pos"], [(first, 0)], vddd, n, folder / f"{name}_pos.log")
+    (code_neg,) = read_codes(logs[f"{name}_neg"], [(first, 0)], vddd, n, folder / f"{name}_neg.log")
+    values = read_values(logs[f"{name}_pos"], ["ivdd", "v1swing", "v2swing"])
+    other = read_values(logs[f"{name}_neg"], ["v1swing", "v2swing"])
     drawn = -values["ivdd"]
     if drawn <= 0:
-        raise SimulationError(f"VDD delivers no current in {log} ({drawn * 1e6:.3g} uA)")
+        raise SimulationError(f"VDD delivers no current in {folder / (name + '_pos.log')} ({drawn * 1e6:.3g} uA)")
 
     figures = conv_figures(code_pos, code_neg, vin, -vin, n)
     figures |= {
         "code_pos": code_pos,
         "code_neg": code_neg,
         "iavg_ua": drawn * 1e6,
-        "v1_swing_vref": values["v1swing"] / VREF,
-        "v2_swing_vref": values["v2swing"] / VREF,
+        "v1_swing_vref": max(values["v1swing"], other["v1swing"]) / VREF,
+        "v2_swing_vref": max(values["v2swing"], other["v2swing"]) / VREF,
     }
     return figures
 

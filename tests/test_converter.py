@@ -196,8 +196,9 @@ def fake_simulate(codes, current=-210e-6):
         if name in ("tm01", "tm10"):
             log += result_lines(1, 325, codes[0], 0b0101) if name == "tm01" else result_lines(1, 325, codes[1], 0b1001)
             return log + "vos1 = -4.1e-3\nvos2 = 2.1e-3\nfirst_v1p = 1.52\nfirst_v1n = 1.48\nfirst_v2p = 1.41\nfirst_v2n = 1.45\n"
-        log += result_lines(1, 197, codes[0], 0) + result_lines(2, 327, codes[1], 0)
-        return log + f"ivdd = {current:e} from= 6.7e-05 to= 1.97e-04\nv1swing = 1.2\nv2swing = 1.35\n"
+        log += result_lines(1, 197, codes[0] if name.endswith("_pos") else codes[1], 0)
+        swing = "v1swing = 1.2\nv2swing = 1.35\n" if name.endswith("_pos") else "v1swing = 1.1\nv2swing = 1.05\n"
+        return log + f"ivdd = {current:e} from= 6.7e-05 to= 1.97e-04\n" + swing
     return simulate
 
 
@@ -253,8 +254,10 @@ def test_conv_known_answer(run_folder, monkeypatch):
     assert figures["code_error_lsb"] == pytest.approx(4 * 0.252, abs=0.01)
     assert figures["iavg_ua"] == pytest.approx(210)
     assert figures["v2_swing_vref"] == pytest.approx(0.9)
-    text = (run_folder / "conv.sp").read_text()
-    assert "vin1=0.75 vin2=-0.75 " in text and "avg i(vdd) from=67u to=197u" in text
+    text = (run_folder / "conv_pos.sp").read_text()
+    assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=67u to=197u" in text
+    assert "vin1=-0.75 vin2=-0.75 " in (run_folder / "conv_neg.sp").read_text()
+    assert re.search(r"(?m)^option reltol=1e-4 ", text)
 
 
 def test_conv_without_supply_current_fails(run_folder, monkeypatch):
@@ -264,17 +267,16 @@ def test_conv_without_supply_current_fails(run_folder, monkeypatch):
 
 
 def test_cmfb_start_shift(run_folder, monkeypatch):
-    runs = iter([[6098, 2028], [6097, 2030]])
-
     def simulate(text, folder, name, stop):
-        return fake_simulate(next(runs))(text, folder, name, stop)
+        codes = [6097, 2030] if name.startswith("conv_cmfb") else [6098, 2028]
+        return fake_simulate(codes)(text, folder, name, stop)
 
     patch_simulate(monkeypatch, simulate)
     figures = converter.cmfb_start(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75, 0.3)
     assert figures["cmfb_shift_pos_counts"] == -1 and figures["cmfb_shift_neg_counts"] == 2
     assert figures["cmfb_shift_counts"] == 2
-    assert "cmfb_offset=0.3" in (run_folder / "conv_cmfb.sp").read_text()
-    assert "cmfb_offset=0\n" in (run_folder / "conv.sp").read_text()
+    assert "cmfb_offset=0.3" in (run_folder / "conv_cmfb_pos.sp").read_text()
+    assert "cmfb_offset=0\n" in (run_folder / "conv_pos.sp").read_text()
 
 
 # COMMAND
@@ -283,7 +285,7 @@ def test_main_prints_figures(run_folder, monkeypatch, capsys):
     assert converter.main(["conv_edge"]) == 0
     out = capsys.readouterr().out
     assert "code_pos = 6098\n" in out and re.search(r"(?m)^code_error_lsb = \d", out)
-    assert "vin1=0.858 " in (run_folder / "conv.sp").read_text()
+    assert "vin1=0.858 " in (run_folder / "conv_pos.sp").read_text()
 
 
 def test_main_fails_on_a_failed_run(run_folder, monkeypatch, capsys):

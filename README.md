@@ -17,7 +17,7 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
             | choppers     |--+   +------+      ^          |
             +--------------+  |      |          | y        | rsti, chop, selz, selr
                  ^  ^         v      v          |          v
-                 |  |      +-------------+   lvldn      lvlup + phase-1 latches
+                 |  |      +-------------+   lvldn     level-shifting latches
                  |  +------|    quant    |------+          |
                  |    y    | summer 1:4:4|                 |
                  |         | StrongARM,SR|                 |
