@@ -82,8 +82,8 @@ option num_threads=1
 save v(v1p) v(v1n) v(p2)
 * a failed operating point must stop the run, never fall back to a transient one
 optran 1 1 1 0 1u 0
-* gear stalls at the phase edges here, where trapezoidal runs through, and a
-* maximum step above 1 ns still stops at some phase edge at ss_cold
+* gear stalled at the phase edges here, where trapezoidal ran through, and with the
+* first clock generator a maximum step above 1 ns stopped at a phase edge at ss_cold
 option method=trap
 let tlast = 0
 tran 1n 14u 0 1n

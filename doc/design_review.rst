@@ -33,17 +33,18 @@ test that covers it now.
      - blocker
      - A timed 20-cycle run first, then a large maximum step with the clock edges as
        breakpoints, checked against a 2 ns step. Faults aim only at short benches.
-     - ``doc/runs.md`` (make timing). The target is missed: with the step that runs
-       through, the converter takes 26 s a cycle, so tm and conv run outside CI and their
-       rows are listed in ``signoff/pending``.
+     - ``doc/notes/converter-speed.md`` (make timing and make step-check). The 0.2 s
+       target is missed: the converter takes about 12.5 s a cycle at reltol 1e-4 and 6 s
+       at 1e-3, and no faster setting passes the step check. CI is sized from the
+       measured rate, and both are listed in ``signoff/pending``.
    * - R3
      - ota1 slews too slowly at ss_cold. A constant-gm bias gives about 0.6 of its tt
        current cold, and at 60 uA the largest step leaves -0.11 % of gain error.
      - major
      - Slew current at least 12.5 uA a side at ss_cold, about 95 uA for ota1 at tt.
-     - ``int1_step`` at every corner (rows ``int1_slew`` and ``int1_step_error``). At
-       ss_cold the slew takes 196 ns and leaves 0.0108 % against 0.01 %, listed in
-       ``signoff/pending``.
+     - ``int1_step`` at every corner (rows ``int1_slew`` and ``int1_step_error``). With
+       the second clock generator phase 2 lasts 491 ns at ss_cold, and the step leaves
+       0.0021 % there.
    * - R4
      - The comparator decides after phase 2 has begun at ss_cold, so the reference
        switches start from the previous decision.
@@ -57,10 +58,10 @@ test that covers it now.
      - major
      - The controller holds both integrators in reset for 64 cycles after RSTN or EN.
        Decks stop on a failed operating point and set nodesets on bias and CMFB nodes.
-     - tm prints ``vocm1_v`` and ``vocm2_v`` at the first measured cycle (tm runs
-       outside CI). Every converter deck disables the transient fallback of the operating
-       point and quits when the transient stops early. The disturbed-start comparison is
-       listed in ``signoff/pending``.
+     - tm prints ``vocm1_v`` and ``vocm2_v`` at the first measured cycle. Every
+       converter deck disables the transient fallback of the operating point and fails
+       when the transient stops early. The disturbed-start comparison is ``make
+       cmfb-start`` and has no finished run yet (``signoff/pending``).
    * - R6
      - DRDY pulsed only when DOUT changed, so a host waiting on DRDY stalls at a steady
        input.
@@ -115,7 +116,7 @@ test that covers it now.
      - A conversion at ±0.572 Vref, where an ideal loop from reset swings furthest
        (|v1| = 0.88 and |v2| = 0.94 Vref), on a row of our own at every corner
        (``code_error_edge``). Output saturation in the model waits for the model.
-     - ``conv_edge``, which runs outside CI, and ``signoff/pending``.
+     - ``conv_edge`` (``make conv-edge``, outside CI) and ``signoff/pending``.
    * - S2
      - The start-up row passes with a bias that never starts, because a leakage current
        is within 2 % of itself at once.
@@ -130,7 +131,7 @@ test that covers it now.
      - major
      - tm holds the inputs at +0.6 Vref through their 1 kohm resistors in both
        conversions.
-     - ``offset`` and ``gain_error`` (tm runs outside CI).
+     - ``offset`` and ``gain_error`` (tm in CI).
    * - R13
      - The kit draws mismatch per instance in netlist order, so seed K in a lone ota1
        deck is another die than seed K in the converter, and converting at the seed

@@ -68,15 +68,17 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view (the xschem netlists and the controller's cosimulation library) and runs one converter bench at tt (two conversions, several hours) |
-| `make check` | The builds, the Python tests and `signoff run signoff/clista.toml`, as CI runs them |
-| `make conv CORNER=tt` | Whole converter at +-0.5 Vref, N = 128 (locked rows code_error_tt, code_error, supply_current) |
+| `make` | Builds every view (the xschem netlists and the controller's cosimulation library) and runs conv at tt (about 45 minutes) |
+| `make check` | The builds, the Python tests and `signoff run signoff/clista.toml`, as CI runs them (never the conversion of `make`) |
+| `make conv CORNER=tt` | Whole converter at +0.5 and -0.5 Vref, N = 128, each from power-up (rows code_error_tt, code_error, supply_current) |
+| `make tm CORNER=tt` | The 20-seed ranking of the in-situ ota1 offset, then TM = 01 and TM = 10 at N = 256 at the worst seed (rows offset, gain_error) |
 | `make conv-edge CORNER=tt` | Whole converter at +-0.572 Vref, where the integrators swing furthest |
-| `make tm CORNER=tt SAMPLES=1` | Whole converter in TM = 01 then TM = 10, N = 256 (offset and gain error) |
-| `make timing CORNER=tt MAXSTEP=5n` | 32 cycles of the closed loop, for the runtime and step-size check |
+| `make cmfb-start` | conv at tt, then again with both CMFB storage nodes started 0.3 V off (design review R5) |
+| `make timing CORNER=tt MAXSTEP=20n RTOL=1e-3` | 32 cycles of the closed loop with `rusage all`, for the runtime |
+| `make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3` | The same 32 cycles at the 2 ns reference and at the setting under test, compared strobe by strobe |
 | `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
 
-The long runs use `benches/long.toml`, which includes the same locked limits and lists the same cells as `signoff/clista.toml`. Their results are recorded in `doc/runs.md`.
+conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb and conv_step are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
 
 `python3 -m clista.screen CODE01 CODE10` is the production screen: it turns the two test-mode codes at N = 256 into offset, gain error and a pass or fail against 400 uV and 0.1 %.
 

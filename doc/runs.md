@@ -11,7 +11,7 @@ Every run here is of the schematic (no block is drawn yet), one ngspice thread a
 | conv at tt and ss_cold, trtol 7 for the bridges | 2026-12-20 | as above with xtrtol 7 | stopped at 4.02 us (tt) and 2.02 us (ss_cold) |
 | conv at tt, ss_cold, ff_hot, quant's taps on P1D | 2026-12-20 | xtrtol 7 and cshunt 0.1 fF | stopped at 9.02 us, 10.02 us and 108.50 us |
 | conv at tt, quant's taps on P1D | 2026-12-20 | reltol 3e-4, xtrtol 7, cshunt 0.1 fF | stopped at 19.02 us |
-| conv at tt, quant's taps on P1D | 2026-12-20 | reltol 1e-4, xtrtol 7, cshunt 0.1 fF | RESULT_R4 |
+| conv at tt, quant's taps on P1D, both inputs back to back in one run | 2026-12-20 | reltol 1e-4, xtrtol 7, cshunt 0.1 fF | ran through in 5120 s (15.8 s a cycle): codes 6096 and 2032, exactly the ideal codes, code error 0 LSB, 137.9 uA from VDD |
 
 The symmetric code error of the ff_hot run is the gain error that quant's taps caused (the note "First integrator gain error from the summer's input taps"): 5 counts at N = 128 is 0.12 %, the figure that int1_gain gave at ff_hot before the fix.
 

@@ -38,3 +38,31 @@ A charge error e on v1 each cycle acts on the code like an input offset of e/b, 
 - reltol 1e-3 at 20 ns: about 35 uV of input offset, about 0.02 LSB at N = 128 and 9 % of the 400 uV offset limit. It cancels in the gain error, which is a difference of two codes.
 
 A drift of v2 is shaped by the second integrator and does not reach the code. The 10 uV criterion is therefore tighter than the simulator's own tolerance, and it stays open as a listed item (step_check in signoff/pending) with these figures.
+
+## The product converter
+
+With the new clock generator (the note "Clock generator delay stalls the converter transient"), conv_step runs 32 cycles at a 20 ns maximum step at every corner. At reltol 1e-4 with KLU it took 405 s at tt, 393 s at ss_cold and 399 s at ff_hot (12.7, 12.3 and 12.5 s a cycle, about 600 points a cycle, of which 36 are the step cap and 530 fall in the 30 ns after the two clock edges). The leaner periphery (391 MOS devices instead of 510) is worth about 20 %: the same deck with the first lvlup and hvlatch took 544 s at tt.
+
+The decks of tm and conv hold the controller, and ngspice cuts trtol to 1 for the XSPICE bridges, which made a conv cycle at reltol 1e-3 cost 11.8 s (ff_hot, 3810 s for 324 cycles) against about 6 s in conv_step. `.option xtrtol=7` gives the bridges the ordinary trtol back.
+
+Three attempts at the 2 s budget are on record, and it stays missed:
+
+1. The stall removed, 20 ns maximum step, reltol 1e-4: 12.5 s a cycle.
+2. The leaner periphery on top of it: about 20 % less, as above.
+3. reltol 1e-3 with trtol 7 for the bridges: about 6 s a cycle, but the step check fails (35 uV of input offset) and the transient stalls at random (below).
+
+CI is therefore sized from the measured rate. conv runs its two inputs side by side at reltol 1e-4, each from power-up (64 + 130 cycles), and tm its two test modes side by side at reltol 1e-3 (64 + 258 cycles each), after the 20-seed ranking.
+
+## Random stalls
+
+The systematic stall is gone, but the whole converter still stops at random with "timestep too small", always within a few nanoseconds of a phase edge: the rising edge of delayed phase 1 (which turns on the bootstrapped switches), the strobe, or a clock edge. Once the first attempt at a time point fails, no smaller step recovers, down to 2.5e-20 s. Runs at tt of benches/conv.sp (schematic, 20 ns maximum step, trapezoidal, Sparse):
+
+| reltol | Options | Stopped at |
+|---|---|---|
+| 1e-3 | XSPICE trtol 1 | 31.000 us (tt), 43.000 us (ss_cold); ran through at ff_hot |
+| 1e-3 | xtrtol 7 | 4.02 us (tt), 2.02 us (ss_cold) |
+| 1e-3 | xtrtol 7, cshunt 0.1 fF | 9.02 us (tt), 10.02 us (ss_cold), 108.50 us (ff_hot) |
+| 3e-4 | xtrtol 7, cshunt 0.1 fF | 19.02 us |
+| 1e-4 | xtrtol 7, cshunt 0.1 fF | see doc/runs.md |
+
+A trace of the Newton updates at such a point showed steps of tens of volts on the phase drivers and on the booted gates of bootsw within four iterations, and sometimes a NaN. The device models are compiled Verilog-A and do not limit their terminal voltages between iterations as the built-in SPICE models do, so a chain of gates that flips inside one step can throw Newton far off. KLU failed in more of the diagnostic runs than Sparse, gear did not help, and 0.1 fF from every node to ground (cshunt) moved the failures later. The trapezoidal rule also rang from point to point on the drivers of the reference switches (about 15 mV) in the steps before a failure.
