@@ -31,15 +31,15 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. CI means the run of `signoff run signoff/clista.toml` made by `make check` on 2026-12-19, at tt, ss_cold and ff_hot. The converter benches are too long for CI and run by make target (see Commands), and their runs are recorded in `doc/runs.md`. Rows marked own are the project's rows, not the specification's.
+Every figure below is from the schematic, because no block is drawn yet. CI means the run of `make check` (`signoff run signoff/clista.toml`) on a clean clone of commit 1a85c12 on 2026-12-20, at tt, ss_cold and ff_hot: exit 0, SIGNOFF OPEN, 64 minutes wall and 324 core-minutes on 8 cores. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
-| Offset, TM=01, N=256 (offset) | 400 uV | not run yet | make tm | pending |
-| Gain error (gain_error) | 0.1 % | not run yet | make tm | pending |
-| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | no finished run | make conv | pending |
-| Code error, every corner (code_error) | 3 LSB | no finished run | make conv | pending |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | no finished run | make conv | pending |
+| Offset, TM=01, N=256 (offset) | 400 uV | no figure: tm stopped in its seed ranking at every corner | CI | pending |
+| Gain error (gain_error) | 0.1 % | no figure, same run | CI | pending |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | CI | met |
+| Code error, every corner (code_error) | 3 LSB | 0 LSB at tt and ff_hot; ss_cold stopped at 80 us | CI | pending |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 137.9 uA (tt) | CI | met |
 | ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 100.2 deg (ff_hot) | CI | met |
 | ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 93.6 deg (ff_hot) | CI | met |
 | ota2 phase margin (ota2_pm) | 60 deg min | 91.7 deg (ff_hot) | CI | met |
@@ -53,14 +53,18 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 | ota1 slew current per side (own) | 12.5 uA min | 14.6 uA (ss_cold) | CI | met |
 | Bootstrapped switch on-resistance (own) | 500 ohm | 260 ohm (ff_hot) | CI | met |
 | Bootstrapped switch, largest oxide and channel voltage (own) | 3.7 V | 3.61 V (ff_hot) | CI | met |
-| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0102 % (ss_cold) | CI | pending |
+| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0021 % (ss_cold) | CI | met |
 | int1 largest step, slew to 90 % (own) | 250 ns | 196 ns (ss_cold) | CI | met |
-| Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 54.5 ns (ff_hot) | CI | met |
+| int1 gain error from single steps at +0.5 Vref (own) | 0.1 % | 0.027 % (ff_hot) | CI | met |
+| Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 17.2 ns (ss_cold) | CI | met |
 | Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | CI | met |
-| Non-overlap gap (own) | 5 ns min | 7.07 ns (ff_hot) | CI | met |
-| lvlup and lvldn at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
+| Non-overlap gap (own) | 5 ns min | 6.9 ns (ss_cold) | CI | met |
+| lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
 | Controller quick bench failures (own) | 0 | 0 of 34 cases | CI | met |
 | Code error at +-0.572 Vref (own) | 3 LSB | no finished run | make conv-edge | pending |
+| Codes with a disturbed CMFB start (own) | 1 count | no finished run | make cmfb-start | pending |
+
+The converter transient still stops at random with "timestep too small" near a phase edge, more often at looser tolerances (doc/notes/converter-speed.md). conv runs at reltol 1e-4 and tm at 1e-3, which is why tm has no figure yet. One run of conv at tt with both inputs back to back (reltol 1e-4, outside CI) gave the ideal codes 6096 and 2032.
 
 ## Commands
 
