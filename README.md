@@ -72,7 +72,7 @@ The converter transient still stops at random with "timestep too small" near a p
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view (the xschem netlists and the controller's cosimulation library) and runs conv at tt (about 45 minutes) |
+| `make` | Builds every view (the xschem netlists and the controller's cosimulation library) and runs conv at tt (about an hour on a shared machine) |
 | `make check` | The builds, the Python tests and `signoff run signoff/clista.toml`, as CI runs them (never the conversion of `make`) |
 | `make conv CORNER=tt` | Whole converter at +0.5 and -0.5 Vref, N = 128, each from power-up (rows code_error_tt, code_error, supply_current) |
 | `make tm CORNER=tt` | The 20-seed ranking of the in-situ ota1 offset, then TM = 01 and TM = 10 at N = 256 at the worst seed (rows offset, gain_error) |
