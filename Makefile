@@ -61,8 +61,9 @@ LONG := benches/long.toml
 CORNER ?= tt
 MAXSTEP ?= 20n
 RTOL ?= 1e-3
+CTOL ?= 1e-14
 
-.PHONY: conv conv-edge tm cmfb-start timing step-check
+.PHONY: conv conv-edge tm cmfb-start conv-timing timing step-check
 
 conv: views
 	signoff sim signoff/clista.toml conv --corner $(CORNER)
@@ -76,13 +77,19 @@ conv-edge: views
 cmfb-start: views
 	signoff sim $(LONG) conv_cmfb --corner tt
 
+# 20 cycles of the whole converter from power-up, at the settings of conv and tm and
+# at reltol 1e-4
+conv-timing: views
+	signoff sim $(LONG) conv_timing --corner $(CORNER) --out $(BUILD)/timing/$(CORNER)/conv
+	signoff sim $(LONG) conv_timing_tight --corner $(CORNER) --out $(BUILD)/timing/$(CORNER)/tight
+
 timing: views
-	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL)
+	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL) --at ctol=$(CTOL)
 
 # The check runs the 32 cycles twice, at the 2 ns reference and at the step under test.
 step-check: views
 	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=2n --at rtol=1e-4 --out $(BUILD)/step/reference
-	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL) --out $(BUILD)/step/test
+	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL) --at ctol=$(CTOL) --out $(BUILD)/step/test
 	$(PYTHON) -m clista.stepcheck $(BUILD)/step/reference/spec/conv_step/*/run.log $(BUILD)/step/test/spec/conv_step/*/run.log
 
 # CHECK

@@ -8,7 +8,7 @@ converter timing run: 32 cycles with the loop closed, no controller
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 
-.param maxstep=20n rtol=1e-4
+.param maxstep=20n rtol=1e-4 ctol=1e-14
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -28,7 +28,12 @@ vin vin 0 1.125
 rin vin vinn 1k
 
 * CLOCK AND CONTROLS
-vclk clks 0 pulse(0 {vddd} 0 2n 2n 498n 1000n)
+* the clock of the converter benches: 2 ns edges with a corner every 0.4 ns, repeating
+* from 250 ns, so no time step spans an edge
+vclk clks 0 pwl(0 0 0.4n {0.2*vddd} 0.8n {0.4*vddd} 1.2n {0.6*vddd} 1.6n {0.8*vddd} 2n {vddd}
++ 250n {vddd} 500n {vddd} 500.4n {0.8*vddd} 500.8n {0.6*vddd} 501.2n {0.4*vddd} 501.6n {0.2*vddd} 502n 0
++ 1000n 0 1000.4n {0.2*vddd} 1000.8n {0.4*vddd} 1001.2n {0.6*vddd} 1001.6n {0.8*vddd} 1002n {vddd}
++ 1250n {vddd}) r=250n
 rclk clks clk 50
 vrst rsts 0 pwl(0 {vddd} 2.002u {vddd} 2.004u 0)
 rrst rsts rsti 1k
@@ -50,12 +55,13 @@ xdut vdd 0 vddd vinp vinn vrefp vrefn clk rsti chop1 chop2 selz selr yd clista
 
 .csparam tmax={maxstep}
 .csparam rtol={rtol}
+.csparam ctol={ctol}
 
 * Stack nodes between two off transistors float at -40 C, where the device models add
 * no gmin, and the operating point fails. 10 Tohm to ground gives each node a DC value.
 .option rshunt=1e13
-* the same solver as the converter benches
-.option sparse
+* the same solver as the converter benches, whose XSPICE controller makes ngspice set trtol 1
+.option sparse trtol=1
 
 .control
 option num_threads=1
@@ -63,6 +69,7 @@ save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.y)
 optran 1 1 1 0 1u 0
 option method=trap
 option reltol=$&rtol
+option chgtol=$&ctol
 let tlast = 0
 tran 10n 32u 0 $&tmax
 rusage all

@@ -15,12 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # SOLVER
-# The bridges of the controller would cut trtol to 1 (xtrtol), and cshunt gives the
-# internal nodes of the device models a state. The conversions run at reltol 1e-4,
-# where no stall has been seen; the test modes at 1e-3, because at 1e-4 they take
-# longer than CI allows, at the risk of a "timestep too small" stall.
-SOLVER = {"tmax": "20n", "reltol": "1e-3", "method": "trap", "options": "sparse xtrtol=7 cshunt=1e-16"}
-CONV_SOLVER = SOLVER | {"reltol": "1e-4"}
+# No xtrtol: trtol stays at the 1 that ngspice sets for a deck with XSPICE models,
+# since xtrtol=7 let one step span a clkgen gap ramp, across which Newton ran away
+# (the note on the random stall). chgtol stays at its default for the same reason:
+# at 1e-13 C the steps on the phase drivers grew and the transient stopped again.
+# The conversions and the test modes run at the same settings.
+SOLVER = {"tmax": "20n", "reltol": "1e-3", "method": "trap", "options": "sparse"}
 
 # TIMING
 # RSTN rises in cycle 0 and passes two synchroniser flops, then the controller spends
@@ -30,6 +30,15 @@ STROBE = 450e-9                 # comparator strobe, 50 ns before phase 1 ends
 FIRST_CYCLE = 69
 RESET_CYCLES = 2
 OSR_CODES = {128: 0, 256: 1, 512: 2, 1024: 3}
+
+# RUN COST
+TIMING_CYCLES = 20
+RUSAGE = {
+    "analysis_s": r"Transient analysis time",
+    "points": r"Transient timepoints",
+    "rejected": r"Rejected timepoints",
+    "iterations": r"Transient iterations",
+}
 
 # PRODUCT COUNTS AND INPUTS
 RANK_SEEDS = range(1, 21)
@@ -288,7 +297,7 @@ def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offset=0.0, name="conv"):
     # The two inputs run side by side, each from power-up, to halve the wall time.
     runs = []
     for sign, value in (("pos", vin), ("neg", -vin)):
-        fields = common_fields(header, netlist, stop, READOUT_NODES, CONV_SOLVER) | osr_fields(n) | {
+        fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
             "vin": f"{value:g}",
             "cmfb_offset": f"{cmfb_offset:g}",
             "readout": readout(1, vddd),
@@ -331,6 +340,41 @@ def cmfb_start(header, netlist, folder, vin, cmfb_offset, n=CONV_N):
     }
 
 
+# RUN COST
+def rusage_figures(text, cycles, log):
+    """Seconds, time points and Newton iterations per cycle from ngspice's rusage all."""
+    found = {}
+    for name, label in RUSAGE.items():
+        values = re.findall(rf"(?m)^{label}(?: \(seconds\))? = (\S+)\s*$", text)
+        if len(values) != 1:
+            raise SimulationError(f"{log} prints '{label}' {len(values)} times, not once")
+        found[name] = number(label, values[0])
+    if found["points"] <= 0 or found["analysis_s"] <= 0:
+        raise SimulationError(f"{log} reports no transient time points or no analysis time")
+    return {
+        "s_per_cycle": found["analysis_s"] / cycles,
+        "points_per_cycle": found["points"] / cycles,
+        "iterations_per_point": found["iterations"] / found["points"],
+        "rejected_per_cycle": found["rejected"] / cycles,
+    }
+
+
+def timing(header, netlist, folder, vin, solver=SOLVER, cycles=TIMING_CYCLES):
+    """Cost of the first cycles of the conv deck from power-up, with the given solver."""
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise CodeError(f"the timing run lasts a whole number of cycles, not {cycles!r}")
+    stop = cycles * PERIOD
+    fields = common_fields(header, netlist, stop, (), solver) | osr_fields(CONV_N) | {
+        "vin": f"{vin:g}",
+        "cmfb_offset": "0",
+        "readout": "rusage all",
+        "tstart": "0",
+        "tdone": seconds(stop),
+    }
+    log = simulate(deck("conv", fields), folder, "timing", stop)
+    return rusage_figures(log, cycles, folder / "timing.log") | {"cycles": cycles, "reltol": float(solver["reltol"])}
+
+
 # COMMAND
 def environment():
     paths = []
@@ -347,16 +391,22 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clista.converter", description="Whole-converter benches at one signoff corner")
-    parser.add_argument("bench", choices=["tm", *INPUTS])
+    parser.add_argument("bench", choices=["tm", "timing", *INPUTS])
+    parser.add_argument("--reltol", type=float, help="the timing run's reltol (default: that of conv and tm)")
     parser.add_argument("--cmfb-offset", type=float, metavar="VOLTS",
                         help="convert again with both CMFB storage nodes started this far from 0.75 V, and print the code shift")
     args = parser.parse_args(argv)
-    if args.bench == "tm" and args.cmfb_offset is not None:
+    if args.bench in ("tm", "timing") and args.cmfb_offset is not None:
         parser.error("--cmfb-offset applies to the conversions only")
+    if args.bench != "timing" and args.reltol is not None:
+        parser.error("--reltol applies to the timing run only")
     try:
         header, netlist, folder = environment()
         if args.bench == "tm":
             figures = tm(header, netlist, folder)
+        elif args.bench == "timing":
+            solver = SOLVER if args.reltol is None else SOLVER | {"reltol": f"{args.reltol:g}"}
+            figures = timing(header, netlist, folder, INPUTS["conv"] * VREF, solver)
         elif args.cmfb_offset is None:
             figures = conv(header, netlist, folder, INPUTS[args.bench] * VREF)
         else:

@@ -257,7 +257,7 @@ def test_conv_known_answer(run_folder, monkeypatch):
     text = (run_folder / "conv_pos.sp").read_text()
     assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=67u to=197u" in text
     assert "vin1=-0.75 vin2=-0.75 " in (run_folder / "conv_neg.sp").read_text()
-    assert re.search(r"(?m)^option reltol=1e-4 ", text)
+    assert re.search(r"(?m)^option reltol=1e-3 ", text)
 
 
 def test_conv_without_supply_current_fails(run_folder, monkeypatch):
@@ -328,3 +328,44 @@ def test_simulate_all_fails_on_a_short_run(tmp_path):
     runs = [(tiny_deck("1u"), "whole", 1e-6), (tiny_deck("1u"), "short", 2e-6)]
     with pytest.raises(SimulationError, match="stopped at 1 us"):
         converter.simulate_all(runs, tmp_path, parallel=2)
+
+
+# RUN COST
+RUSAGE_LOG = """Total iterations = 9000
+Transient iterations = 8000
+Transient timepoints = 2000
+Accepted timepoints = 1900
+Rejected timepoints = 100
+Total analysis time (seconds) = 130
+Transient analysis time = 120
+Transient iterations for the last time point = 3
+"""
+
+
+def test_rusage_known_answer():
+    figures = converter.rusage_figures(RUSAGE_LOG, 20, "run.log")
+    assert figures["s_per_cycle"] == pytest.approx(6.0)
+    assert figures["points_per_cycle"] == pytest.approx(100.0)
+    assert figures["iterations_per_point"] == pytest.approx(4.0)
+    assert figures["rejected_per_cycle"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("line", ["Transient analysis time = 120", "Transient timepoints = 2000", "Rejected timepoints = 100", "Transient iterations = 8000"])
+def test_rusage_missing_line_fails(line):
+    with pytest.raises(SimulationError, match="0 times"):
+        converter.rusage_figures(RUSAGE_LOG.replace(line + "\n", ""), 20, "run.log")
+
+
+def test_rusage_garbled_value_fails():
+    with pytest.raises(CodeError, match="not a number"):
+        converter.rusage_figures(RUSAGE_LOG.replace("= 120", "= 12o"), 20, "run.log")
+
+
+def test_rusage_no_points_fails():
+    with pytest.raises(SimulationError, match="no transient time points"):
+        converter.rusage_figures(RUSAGE_LOG.replace("timepoints = 2000", "timepoints = 0"), 20, "run.log")
+
+
+def test_timing_cycles_must_be_whole(tmp_path):
+    with pytest.raises(CodeError, match="whole number of cycles"):
+        converter.timing(tmp_path / "h", tmp_path / "n", tmp_path, 0.75, cycles=2.5)
