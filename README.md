@@ -31,15 +31,15 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. CI means the run of `make check` (`signoff run signoff/clista.toml`) on a clean clone of commit 1a85c12 on 2026-12-20, at tt, ss_cold and ff_hot: exit 0, SIGNOFF OPEN, 64 minutes wall and 324 core-minutes on 8 cores. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`.
+Every figure below is from the schematic, because no block is drawn yet. Two runs made them. CI means the run of `make check` (`signoff run signoff/clista.toml`) on a clean clone of commit 1a85c12 on 2026-12-20 at tt, ss_cold and ff_hot (exit 0, SIGNOFF OPEN, 64 minutes wall and 324 core-minutes on 8 cores); the blocks have not changed since. Sim means `signoff sim signoff/clista.toml tm conv` at the same three corners on commit ea239a4 on 2026-12-20, the first run of tm and conv with the bench fix of the note "Converter transient stops at random". Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
-| Offset, TM=01, N=256 (offset) | 400 uV | no figure: tm stopped in its seed ranking at every corner | CI | pending |
-| Gain error (gain_error) | 0.1 % | no figure, same run | CI | pending |
-| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | CI | met |
-| Code error, every corner (code_error) | 3 LSB | 0 LSB at tt and ff_hot; ss_cold stopped at 80 us | CI | pending |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 137.9 uA (tt) | CI | met |
+| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10, in-situ ota1 offset -6.9 to -7.3 mV) | Sim | met |
+| Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | Sim | met |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | Sim | met |
+| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | Sim | met |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 137.9 uA (tt) | Sim | met |
 | ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 100.2 deg (ff_hot) | CI | met |
 | ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 93.6 deg (ff_hot) | CI | met |
 | ota2 phase margin (ota2_pm) | 60 deg min | 91.7 deg (ff_hot) | CI | met |
@@ -61,10 +61,10 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 | Non-overlap gap (own) | 5 ns min | 6.9 ns (ss_cold) | CI | met |
 | lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
 | Controller quick bench failures (own) | 0 | 0 of 34 cases | CI | met |
-| Code error at +-0.572 Vref (own) | 3 LSB | no finished run | make conv-edge | pending |
+| Code error at +-0.572 Vref (own) | 3 LSB | 0.099 LSB (tt); not run at ss_cold and ff_hot | make conv-edge | pending |
 | Codes with a disturbed CMFB start (own) | 1 count | no finished run | make cmfb-start | pending |
 
-The converter transient still stops at random with "timestep too small" near a phase edge, more often at looser tolerances (doc/notes/converter-speed.md). conv runs at reltol 1e-4 and tm at 1e-3, which is why tm has no figure yet. One run of conv at tt with both inputs back to back (reltol 1e-4, outside CI) gave the ideal codes 6096 and 2032.
+The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, about 13 s a cycle (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the closing figures of each CI run are in doc/runs.md).
 
 ## Commands
 
@@ -78,11 +78,12 @@ The converter transient still stops at random with "timestep too small" near a p
 | `make tm CORNER=tt` | The 20-seed ranking of the in-situ ota1 offset, then TM = 01 and TM = 10 at N = 256 at the worst seed (rows offset, gain_error) |
 | `make conv-edge CORNER=tt` | Whole converter at +-0.572 Vref, where the integrators swing furthest |
 | `make cmfb-start` | conv at tt, then again with both CMFB storage nodes started 0.3 V off (design review R5) |
-| `make timing CORNER=tt MAXSTEP=20n RTOL=1e-3` | 32 cycles of the closed loop with `rusage all`, for the runtime |
+| `make conv-timing CORNER=tt` | The first 20 cycles of the conv deck with `rusage all`: seconds, time points and Newton iterations a cycle at the settings of conv and tm, and at reltol 1e-4 |
+| `make timing CORNER=tt MAXSTEP=20n RTOL=1e-3` | 32 cycles of the closed loop without the controller, with `rusage all` |
 | `make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3` | The same 32 cycles at the 2 ns reference and at the setting under test, compared strobe by strobe |
 | `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
 
-conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb and conv_step are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
+conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb, conv_step and the timing runs are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
 
 `python3 -m clista.screen CODE01 CODE10` is the production screen: it turns the two test-mode codes at N = 256 into offset, gain error and a pass or fail against 400 uV and 0.1 %.
 

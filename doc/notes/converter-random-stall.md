@@ -42,7 +42,16 @@ Two settings let a single step cover a whole fast edge.
 - The bench clock is a PWL with a corner every 0.4 ns through each 2 ns edge. Every corner is a breakpoint, so no step can be longer than 0.4 ns inside an edge, and the step after each corner is cut to a tenth of that. The waveform repeats from 250 ns, in the flat high part, so the repeat point never falls on an edge. It differs from the pulse by under 30 pV over 330 us.
 - The solver options drop `xtrtol=7` (and `cshunt=1e-16`, which did not help), so trtol is the value of 1 that ngspice sets for a deck with XSPICE models.
 
-Both changes are in the bench and the solver settings, and the converter circuit is unchanged. They are not applied to the converter benches yet: the CI run of 2026-12-20 still used the pulse clock and `xtrtol=7`, and its stalls (tm's ranking at every corner, conv at ss_cold) are the ones described above.
+Both changes are in the bench and the solver settings, and the converter circuit is unchanged. They are in `benches/converter.inc` and the table SOLVER of `clista/converter.py` since 2026-12-20 (afternoon), and conv_step uses the same clock and trtol.
+
+## What looser settings do
+
+The trtol of 1 roughly doubles the time points of a cycle against the xtrtol of 7 (the note on simulation speed), so two other ways of loosening the step were tried on the product deck (schematic, tt, PWL clock, reltol 1e-3):
+
+- chgtol 1e-13 C (ten times the default) loosens the truncation-error control only on charges under 0.1 pC, which are the logic and the phase drivers. It halved the time points, but the transient stopped again with "timestep too small": in a tm ranking run (seed 16) at 0.518 us and in conv at ss_cold (the -0.5 Vref run) at 12.518 us, both 18 ns after a falling clock edge. chgtol 1e-12 C stopped at 2.518 us.
+- `itl4` does not bound the iterations that reach NaN: with itl4 8 and 10 the same ranking deck stopped at the same point after 12 attempts of 101 iterations each. The Newton loop of this ngspice does at least 100 iterations per attempt.
+
+All these stops have the same place. At 0.518 us the step before the failure was 0.6 ns long and carried GAP2C, the output of the last long-channel gap inverter of phase 2, from 3.36 V to 2.60 V, across the threshold of the squaring inverter MF2, which then switches PRE2, P2B and P2 inside the same step. GAP2C had been pushed to 3.65 V, 0.35 V above VDD, by the Miller charge of its input's slow ramp through the weak 1 um / 4 um PMOS. A slow ramp into a fast inverter is the structure that needs the short steps of trtol 1. A delay made only of fast inverters might run at looser settings, but each fast edge costs about as many time points as a slow one under the truncation-error control, so the gain is uncertain, and it was not tried.
 
 ## Runs
 
@@ -56,4 +65,4 @@ Instrumented runs, schematic, trapezoidal, reltol 1e-3, maximum step 20 ns, Spar
 | R3 | clkgen with three 4 um gap stages | PWL from 250 ns | 1 | tt | 100 | 0 | 0 |
 | R4 | clkgen with three 4 um gap stages | PWL from 250 ns | 1 | ss_cold | 100 | 0 | 0 |
 
-Whole conv runs with the fix (plain ngspice on the product deck) had not finished when these notes were written, so the fix is shown on the instrumented runs above only.
+Product runs with the fix (`signoff sim` of tm and conv at tt, ss_cold and ff_hot, make conv-edge at tt and the plain half of make cmfb-start at tt, 2026-12-20, schematic): 60 ranking runs of 2.5 cycles, six test-mode runs of 327 cycles and ten conversions of 196 cycles, about 4000 cycles in all, ran through with no stop (doc/runs.md).

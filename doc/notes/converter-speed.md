@@ -43,19 +43,49 @@ A drift of v2 is shaped by the second integrator and does not reach the code. Th
 
 With the new clock generator (the note "Clock generator delay stalls the converter transient"), conv_step runs 32 cycles at a 20 ns maximum step at every corner. At reltol 1e-4 with KLU it took 405 s at tt, 393 s at ss_cold and 399 s at ff_hot (12.7, 12.3 and 12.5 s a cycle, about 600 points a cycle, of which 36 are the step cap and 530 fall in the 30 ns after the two clock edges). The leaner periphery (391 MOS devices instead of 510) is worth about 20 %: the same deck with the first lvlup and hvlatch took 544 s at tt.
 
-The decks of tm and conv hold the controller, and ngspice cuts trtol to 1 for the XSPICE bridges, which made a conv cycle at reltol 1e-3 cost 11.8 s (ff_hot, 3810 s for 324 cycles) against about 6 s in conv_step. `.option xtrtol=7` gives the bridges the ordinary trtol back.
+The decks of tm and conv hold the controller, and ngspice cuts trtol to 1 for the XSPICE bridges, which made a conv cycle at reltol 1e-3 cost 11.8 s (ff_hot, 3810 s for 324 cycles) against about 6 s in conv_step. `.option xtrtol=7` gives the bridges the ordinary trtol back; the converter benches used it until the bench fix below, and no longer do. conv_step has no controller and ran at trtol 7 until then; it now sets trtol 1, like the converter decks.
 
-Three attempts at the 2 s budget are on record, and it stays missed:
+## With the bench fix
 
-1. The stall removed, 20 ns maximum step, reltol 1e-4: 12.5 s a cycle.
+The random stalls came from steps that spanned a fast edge (the note "Converter transient stops at random"). Since the bench clock became a PWL with a corner every 0.4 ns through each edge and the solver keeps the trtol of 1 that ngspice sets for the XSPICE bridges (no xtrtol), the converter decks take short steps through every edge, at about twice the cost of xtrtol 7.
+
+20 cycles of the conv deck from power-up (`make conv-timing`, schematic, 20 ns maximum step, trapezoidal, Sparse, trtol 1, the four runs side by side on the 8-core machine, 2026-12-20):
+
+| Corner | reltol | Seconds a cycle | Time points a cycle | Rejected a cycle | Newton iterations a point |
+|---|---|---|---|---|---|
+| tt | 1e-3 | 13.4 | 732 | 196 | 3.58 |
+| ff_hot | 1e-3 | 12.8 | 729 | 191 | 3.59 |
+| tt | 1e-4 | 27.6 | 1628 | 455 | 3.41 |
+| ff_hot | 1e-4 | 27.2 | 1561 | 427 | 3.37 |
+
+These are start-up cycles, in which the integrators are held in reset and the comparator strobes; a converting cycle has the same phase edges. The load of one Newton iteration is 3.7 ms (98 s of 124 s in the device evaluation of a 10-cycle run, 3025 circuit equations).
+
+Where the points go, from the accepted points of a 10-cycle run at tt and reltol 1e-3 taken modulo the clock period: 480 of 535 a cycle fall in the 30 ns after the two clock edges, in three bursts after each: the clock edge and lvlup (0 to 3 ns, about 58 points), the gap stage (9 to 13 ns, about 52) and the delayed phase (19 to 23 ns, about 72). The step cap and the settling in between take about 55.
+
+Other settings, each alone, 10 cycles of the same deck at tt (five runs side by side):
+
+| Setting | Time points a cycle | Seconds a cycle | Result |
+|---|---|---|---|
+| trtol 1 (the product setting) | 738 | 12.4 | ran 10 cycles |
+| trtol 1, chgtol 1e-13 | 376 | 6.7 | ran 10 cycles, but longer runs stopped (the note on the random stall) |
+| trtol 1, chgtol 1e-12 | | | stopped at 2.518 us |
+| xtrtol 3 | 452 | 8.0 | ran 10 cycles; not run longer |
+| xtrtol 7 | | | stopped at 0.019 us |
+
+## Attempts at the 2 s budget
+
+Four attempts are on record, and the budget stays missed:
+
+1. The systematic stall removed, 20 ns maximum step, reltol 1e-4: 12.5 s a cycle (conv_step).
 2. The leaner periphery on top of it: about 20 % less, as above.
-3. reltol 1e-3 with trtol 7 for the bridges: about 6 s a cycle, but the step check fails (35 uV of input offset) and the transient stalls at random (below).
+3. reltol 1e-3 with trtol 7 for the bridges: about 6 s a cycle, but the transient stopped at random.
+4. The bench fix with trtol 1 and reltol 1e-3: 13 s a cycle at tt and ff_hot; loosening chgtol to halve it brought the stalls back.
 
-CI is therefore sized from the measured rate. conv runs its two inputs side by side at reltol 1e-4, each from power-up (64 + 130 cycles), and tm its two test modes side by side at reltol 1e-3 (64 + 258 cycles each), after the 20-seed ranking.
+CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at 13.4 s), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
 
-## Random stalls
+## Random stalls before the bench fix
 
-The systematic stall is gone, but the whole converter still stops at random with "timestep too small", always within a few nanoseconds of a phase edge: the rising edge of delayed phase 1 (which turns on the bootstrapped switches), the strobe, or a clock edge. Once the first attempt at a time point fails, no smaller step recovers, down to 2.5e-20 s. Runs at tt of benches/conv.sp (schematic, 20 ns maximum step, trapezoidal, Sparse):
+These runs used the pulse clock. Their cause and the fix are in the note "Converter transient stops at random". With the systematic stall gone, the whole converter still stopped at random with "timestep too small", always within a few nanoseconds of a phase edge: the rising edge of delayed phase 1 (which turns on the bootstrapped switches), the strobe, or a clock edge. Once the first attempt at a time point fails, no smaller step recovers, down to 2.5e-20 s. Runs at tt of benches/conv.sp (schematic, 20 ns maximum step, trapezoidal, Sparse):
 
 | reltol | Options | Stopped at |
 |---|---|---|
