@@ -62,7 +62,8 @@ test that covers it now.
      - tm prints ``vocm1_v`` and ``vocm2_v`` at the first measured cycle. Every
        converter deck disables the transient fallback of the operating point and fails
        when the transient stops early. The disturbed-start comparison is ``make
-       cmfb-start`` and has no finished run yet (``signoff/pending``).
+       cmfb-start`` (row ``cmfb_start``): at tt both codes were the same with both CMFB
+       storage nodes started 0.3 V off (``doc/runs.md``).
    * - R6
      - DRDY pulsed only when DOUT changed, so a host waiting on DRDY stalls at a steady
        input.

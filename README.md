@@ -62,7 +62,7 @@ Every figure below is from the schematic, because no block is drawn yet. Two run
 | lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
 | Controller quick bench failures (own) | 0 | 0 of 34 cases | CI | met |
 | Code error at +-0.572 Vref (own) | 3 LSB | 0.099 LSB (tt); not run at ss_cold and ff_hot | make conv-edge | pending |
-| Codes with a disturbed CMFB start (own) | 1 count | no finished run | make cmfb-start | pending |
+| Codes with a disturbed CMFB start (own) | 1 count | 0 counts (tt) | make cmfb-start | met |
 
 The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, about 13 s a cycle (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the closing figures of each CI run are in doc/runs.md).
 

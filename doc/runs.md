@@ -32,6 +32,7 @@ From the afternoon of 2026-12-20 the converter decks use the PWL clock with a co
 | conv at tt, ss_cold and ff_hot (`signoff sim signoff/clista.toml tm conv`) | 2026-12-20 | 20 ns, reltol 1e-3, trapezoidal, Sparse, trtol 1, PWL clock | all six runs ran through in 68 minutes wall; codes 6096 and 2032 at every corner, exactly the ideal codes, code error 0 LSB; 137.9 uA (tt), 104.7 uA (ss_cold), 182.2 uA (ff_hot) from VDD; v1 swings 1.32, 1.19 and 1.38 Vref |
 | tm at tt, ss_cold and ff_hot (the same `signoff sim`) | 2026-12-20 | as above | all 60 ranking runs and all six conversions ran through, 90 minutes wall; seed 10 has the largest in-situ ota1 offset at every corner (-6.88, -6.66 and -7.28 mV); codes 16320 (TM = 01) at every corner and 24477, 24478 and 24477 (TM = 10) against the ideal 16320 and 24480; offset 0 uV, gain error -0.037 %, -0.025 % and -0.037 % (tt, ss_cold, ff_hot); output common mode at the first measured cycle 1.499 V (ota1) and 1.539 V (ota2) at tt |
 | conv_edge at tt (`make conv-edge`) | 2026-12-20 | as above | ran through: codes 6389 and 1739 at +-0.572 Vref, code error 0.099 LSB; v1 swings 1.45 Vref, v2 0.63 Vref |
+| cmfb-start at tt (`make cmfb-start`) | 2026-12-20 | as above | ran through (two conversions, then two more with both CMFB storage nodes started at 1.05 V instead of 0.75 V): codes 6096 and 2032 in both, shift 0 counts (row cmfb_start, at most 1) |
 | conv at tt and ss_cold, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the -0.5 Vref run at ss_cold stopped at 12.518 us with "timestep too small"; stopped by hand after that |
 | tm at tt, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the ranking run of seed 16 stopped at 0.518 us |
 

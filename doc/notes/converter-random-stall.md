@@ -65,4 +65,4 @@ Instrumented runs, schematic, trapezoidal, reltol 1e-3, maximum step 20 ns, Spar
 | R3 | clkgen with three 4 um gap stages | PWL from 250 ns | 1 | tt | 100 | 0 | 0 |
 | R4 | clkgen with three 4 um gap stages | PWL from 250 ns | 1 | ss_cold | 100 | 0 | 0 |
 
-Product runs with the fix (`signoff sim` of tm and conv at tt, ss_cold and ff_hot, make conv-edge at tt and the plain half of make cmfb-start at tt, 2026-12-20, schematic): 60 ranking runs of 2.5 cycles, six test-mode runs of 327 cycles and ten conversions of 196 cycles, about 4000 cycles in all, ran through with no stop (doc/runs.md).
+Product runs with the fix (`signoff sim` of tm and conv at tt, ss_cold and ff_hot, make conv-edge and make cmfb-start at tt, 2026-12-20, schematic): 60 ranking runs of 2.5 cycles, six test-mode runs of 327 cycles and twelve conversions of 196 cycles, about 4500 cycles in all, ran through with no stop (doc/runs.md).
