@@ -31,15 +31,15 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. Two runs made them. CI means the run of `make check` (`signoff run signoff/clista.toml`) on a clean clone of commit 1a85c12 on 2026-12-20 at tt, ss_cold and ff_hot (exit 0, SIGNOFF OPEN, 64 minutes wall and 324 core-minutes on 8 cores); the blocks have not changed since. Sim means `signoff sim signoff/clista.toml tm conv` at the same three corners on commit ea239a4 on 2026-12-20, the first run of tm and conv with the bench fix of the note "Converter transient stops at random". Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`.
+Every figure below is from the schematic, because no block is drawn yet. CI means the run of `make check` (`signoff run signoff/clista.toml`) on a clean clone of commit ac1b690 on 2026-12-20 at tt, ss_cold and ff_hot: exit 0, SIGNOFF OPEN, 70 minutes wall and 502 core-minutes on 8 cores. Its figures are the same as those of a `signoff sim` of tm and conv on commit ea239a4 before it. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
-| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10, in-situ ota1 offset -6.9 to -7.3 mV) | Sim | met |
-| Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | Sim | met |
-| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | Sim | met |
-| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | Sim | met |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 137.9 uA (tt) | Sim | met |
+| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10, in-situ ota1 offset -6.9 to -7.3 mV) | CI | met |
+| Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | CI | met |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | CI | met |
+| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | CI | met |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 137.9 uA (tt) | CI | met |
 | ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 100.2 deg (ff_hot) | CI | met |
 | ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 93.6 deg (ff_hot) | CI | met |
 | ota2 phase margin (ota2_pm) | 60 deg min | 91.7 deg (ff_hot) | CI | met |
@@ -64,7 +64,7 @@ Every figure below is from the schematic, because no block is drawn yet. Two run
 | Code error at +-0.572 Vref (own) | 3 LSB | 0.099 LSB (tt); not run at ss_cold and ff_hot | make conv-edge | pending |
 | Codes with a disturbed CMFB start (own) | 1 count | 0 counts (tt) | make cmfb-start | met |
 
-The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, about 13 s a cycle (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the closing figures of each CI run are in doc/runs.md).
+The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, about 13 s a cycle (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the wall time and core-minutes of each CI run are in doc/runs.md).
 
 ## Commands
 

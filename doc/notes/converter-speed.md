@@ -83,6 +83,8 @@ Four attempts are on record, and the budget stays missed:
 
 CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at 13.4 s), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
 
+The first CI run with these settings (commit ac1b690, clean clone, 8 cores) took 70 minutes wall and 502 core-minutes, with tm the last bench to finish, against the 45 minutes that the plan aims at. At 502 core-minutes, 8 cores cannot finish in under 63 minutes, so a CI of 45 minutes needs at least a third less CPU time per converter cycle.
+
 ## Random stalls before the bench fix
 
 These runs used the pulse clock. Their cause and the fix are in the note "Converter transient stops at random". With the systematic stall gone, the whole converter still stopped at random with "timestep too small", always within a few nanoseconds of a phase edge: the rising edge of delayed phase 1 (which turns on the bootstrapped switches), the strobe, or a clock edge. Once the first attempt at a time point fails, no smaller step recovers, down to 2.5e-20 s. Runs at tt of benches/conv.sp (schematic, 20 ns maximum step, trapezoidal, Sparse):
