@@ -39,6 +39,8 @@ A charge error e on v1 each cycle acts on the code like an input offset of e/b, 
 
 A drift of v2 is shaped by the second integrator and does not reach the code. The 10 uV criterion is therefore tighter than the simulator's own tolerance, and it stays open as a listed item (step_check in signoff/pending) with these figures.
 
+The runs above used trtol 7 (conv_step has no XSPICE models) and the pulse clock. With the bench fix, conv_step takes the PWL clock and trtol 1 of the converter decks, and the check was run again at tt (`make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3`, schematic, 2026-12-20): the 20 ns run at reltol 1e-3 made the same 30 decisions as the 2 ns run at reltol 1e-4 and stayed within 9 uV on v1, but moved 50 uV on v2, so the check still fails, on v2 alone. The reference took 447 s (14 s a cycle, 2059 points a cycle) and the run under test 216 s (6.8 s a cycle, 747 points a cycle), three to five runs sharing the machine. On v1, which sets the code, the loose setting is now within the limit over 32 cycles, where at trtol 7 it drifted about 17 uV a cycle, so the estimate of 35 uV of input offset above belongs to trtol 7, not to the settings now in use.
+
 ## The product converter
 
 With the new clock generator (the note "Clock generator delay stalls the converter transient"), conv_step runs 32 cycles at a 20 ns maximum step at every corner. At reltol 1e-4 with KLU it took 405 s at tt, 393 s at ss_cold and 399 s at ff_hot (12.7, 12.3 and 12.5 s a cycle, about 600 points a cycle, of which 36 are the step cap and 530 fall in the 30 ns after the two clock edges). The leaner periphery (391 MOS devices instead of 510) is worth about 20 %: the same deck with the first lvlup and hvlatch took 544 s at tt.
