@@ -35,6 +35,7 @@ From the afternoon of 2026-12-20 the converter decks use the PWL clock with a co
 | conv_edge at tt (`make conv-edge`) | 2026-12-20 | as above | ran through: codes 6389 and 1739 at +-0.572 Vref, code error 0.099 LSB; v1 swings 1.45 Vref, v2 0.63 Vref |
 | cmfb-start at tt (`make cmfb-start`) | 2026-12-20 | as above | ran through (two conversions, then two more with both CMFB storage nodes started at 1.05 V instead of 0.75 V): codes 6096 and 2032 in both, shift 0 counts (row cmfb_start, at most 1) |
 | conv_edge at ss_cold (`make conv-edge CORNER=ss_cold`) | 2026-12-20 | as above | ran through: codes 6388 and 1740 at +-0.572 Vref, code error 0.153 LSB; v1 swings 1.36 Vref, v2 0.59 Vref; 104.7 uA from VDD |
+| conv_edge at ff_hot (`make conv-edge CORNER=ff_hot`) | 2026-12-20 | as above | ran through: codes 6389 and 1739, code error 0.099 LSB; v1 swings 1.53 Vref (1.15 V a side from the common mode, past the 0.75 to 2.25 V range of the ota_swing_gain item), v2 0.60 Vref; 182.1 uA from VDD |
 | step check at tt (`make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3`) | 2026-12-20 | conv_step with the PWL clock and trtol 1; 2 ns at reltol 1e-4 against 20 ns at 1e-3 | same 30 decisions; v1 within 9 uV, v2 within 50 uV, so the check fails on v2; 447 s and 216 s |
 | conv at tt and ss_cold, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the -0.5 Vref run at ss_cold stopped at 12.518 us with "timestep too small"; stopped by hand after that |
 | tm at tt, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the ranking run of seed 16 stopped at 0.518 us |

@@ -51,14 +51,16 @@ The decks of tm and conv hold the controller, and ngspice cuts trtol to 1 for th
 
 The random stalls came from steps that spanned a fast edge (the note "Converter transient stops at random"). Since the bench clock became a PWL with a corner every 0.4 ns through each edge and the solver keeps the trtol of 1 that ngspice sets for the XSPICE bridges (no xtrtol), the converter decks take short steps through every edge, at about twice the cost of xtrtol 7.
 
-20 cycles of the conv deck from power-up (`make conv-timing`, schematic, 20 ns maximum step, trapezoidal, Sparse, trtol 1, the four runs side by side on the 8-core machine, 2026-12-20):
+20 cycles of the conv deck from power-up (`make conv-timing`, schematic, 20 ns maximum step, trapezoidal, Sparse, trtol 1, 2026-12-20), run twice: first with five to nine ngspice runs sharing the 8-core machine, then with four:
 
-| Corner | reltol | Seconds a cycle | Time points a cycle | Rejected a cycle | Newton iterations a point |
-|---|---|---|---|---|---|
-| tt | 1e-3 | 13.4 | 732 | 196 | 3.58 |
-| ff_hot | 1e-3 | 12.8 | 729 | 191 | 3.59 |
-| tt | 1e-4 | 27.6 | 1628 | 455 | 3.41 |
-| ff_hot | 1e-4 | 27.2 | 1561 | 427 | 3.37 |
+| Corner | reltol | Seconds a cycle, 5 to 9 runs sharing | Seconds a cycle, 4 runs sharing | Time points a cycle | Rejected a cycle | Newton iterations a point |
+|---|---|---|---|---|---|---|
+| tt | 1e-3 | 13.4 | 7.8 | 732 | 196 | 3.58 |
+| ff_hot | 1e-3 | 12.8 | 7.8 | 729 | 191 | 3.59 |
+| tt | 1e-4 | 27.6 | 13.7 | 1628 | 455 | 3.41 |
+| ff_hot | 1e-4 | 27.2 | 13.3 | 1561 | 427 | 3.37 |
+
+The time points and iterations are the same in both runs, so the seconds depend on how many runs share the machine: a run slows by up to 1.8 times when eight or more share it, which points at the memory and the shared cache rather than the cores. A profile (`perf`, 3 cycles at tt) puts 54 % of the time in the PSP103 evaluation, 12 % in the maths library and 28 % in ngspice itself.
 
 These are start-up cycles, in which the integrators are held in reset and the comparator strobes; a converting cycle has the same phase edges. The load of one Newton iteration is 3.7 ms (98 s of 124 s in the device evaluation of a 10-cycle run, 3025 circuit equations).
 
@@ -81,9 +83,9 @@ Four attempts are on record, and the budget stays missed:
 1. The systematic stall removed, 20 ns maximum step, reltol 1e-4: 12.5 s a cycle (conv_step).
 2. The leaner periphery on top of it: about 20 % less, as above.
 3. reltol 1e-3 with trtol 7 for the bridges: about 6 s a cycle, but the transient stopped at random.
-4. The bench fix with trtol 1 and reltol 1e-3: 13 s a cycle at tt and ff_hot; loosening chgtol to halve it brought the stalls back.
+4. The bench fix with trtol 1 and reltol 1e-3: 7.8 s a cycle at tt and ff_hot with four runs sharing the machine, 13 s with more; loosening chgtol to halve it brought the stalls back.
 
-CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at 13.4 s), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
+CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at the 13.4 s of a crowded machine), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
 
 The first CI run with these settings (commit ac1b690, clean clone, 8 cores) took 70 minutes wall and 502 core-minutes, with tm the last bench to finish, against the 45 minutes that the plan aims at. At 502 core-minutes, 8 cores cannot finish in under 63 minutes, so a CI of 45 minutes needs at least a third less CPU time per converter cycle.
 
