@@ -35,8 +35,9 @@ test that covers it now.
        breakpoints, checked against a 2 ns step. Faults aim only at short benches.
      - ``doc/notes/converter-speed.md`` (make timing and make step-check). The 0.2 s
        target is missed: with the bench clock and trtol that stop the random stalls the
-       converter takes about 13 s a cycle at reltol 1e-3 (make conv-timing, tt and
-       ff_hot), and no faster setting passes the step check. CI is sized from the
+       converter takes 7.8 to 13 s a cycle at reltol 1e-3, depending on how many runs
+       share the machine (make conv-timing, tt and ff_hot), and no faster setting passes
+       the step check. CI is sized from the
        measured rate, and both are listed in ``signoff/pending``.
    * - R3
      - ota1 slews too slowly at ss_cold. A constant-gm bias gives about 0.6 of its tt

@@ -64,7 +64,7 @@ Every figure below is from the schematic, because no block is drawn yet. CI mean
 | Code error at +-0.572 Vref (own) | 3 LSB | 0.153 LSB (ss_cold) | make conv-edge | met |
 | Codes with a disturbed CMFB start (own) | 1 count | 0 counts (tt) | make cmfb-start | met |
 
-The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, about 13 s a cycle (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the wall time and core-minutes of each CI run are in doc/runs.md).
+The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, 7.8 to 13 s a cycle depending on how many runs share the machine (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the wall time and core-minutes of each CI run are in doc/runs.md).
 
 ## Commands
 
