@@ -37,6 +37,7 @@ From the afternoon of 2026-12-20 the converter decks use the PWL clock with a co
 | conv_edge at ss_cold (`make conv-edge CORNER=ss_cold`) | 2026-12-20 | as above | ran through: codes 6388 and 1740 at +-0.572 Vref, code error 0.153 LSB; v1 swings 1.36 Vref, v2 0.59 Vref; 104.7 uA from VDD |
 | conv_edge at ff_hot (`make conv-edge CORNER=ff_hot`) | 2026-12-20 | as above | ran through: codes 6389 and 1739, code error 0.099 LSB; v1 swings 1.53 Vref (1.15 V a side from the common mode, past the 0.75 to 2.25 V range of the ota_swing_gain item), v2 0.60 Vref; 182.1 uA from VDD |
 | step check at tt (`make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3`) | 2026-12-20 | conv_step with the PWL clock and trtol 1; 2 ns at reltol 1e-4 against 20 ns at 1e-3 | same 30 decisions; v1 within 9 uV, v2 within 50 uV, so the check fails on v2; 447 s and 216 s |
+| conv at tt and ss_cold, tm's two test modes at ss_cold (seed 10), xtrtol 3 (plain ngspice on copies of the decks of the sim above) | 2026-12-20 | as above with xtrtol 3 | six runs side by side: conv at tt ran through with codes 6096 and 2032 (about 4.5 s a cycle); at ss_cold the -0.5 Vref run ran through with 2032, the +0.5 Vref run stopped at 75.517 us with "timestep too small"; TM = 01 ran through with 16320 (4.7 s a cycle), TM = 10 stopped at 181.508 us |
 | conv at tt and ss_cold, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the -0.5 Vref run at ss_cold stopped at 12.518 us with "timestep too small"; stopped by hand after that |
 | tm at tt, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the ranking run of seed 16 stopped at 0.518 us |
 

@@ -73,7 +73,7 @@ Other settings, each alone, 10 cycles of the same deck at tt (five runs side by 
 | trtol 1 (the product setting) | 738 | 12.4 | ran 10 cycles |
 | trtol 1, chgtol 1e-13 | 376 | 6.7 | ran 10 cycles, but longer runs stopped (the note on the random stall) |
 | trtol 1, chgtol 1e-12 | | | stopped at 2.518 us |
-| xtrtol 3 | 452 | 8.0 | ran 10 cycles; not run longer |
+| xtrtol 3 | 452 | 8.0 | ran 10 cycles; in six longer runs (conv at tt and ss_cold, tm at ss_cold, about 4.5 s a cycle with six runs sharing) two stopped, at 75.517 us and 181.508 us (doc/runs.md) |
 | xtrtol 7 | | | stopped at 0.019 us |
 
 ## Attempts at the 2 s budget
@@ -83,7 +83,7 @@ Four attempts are on record, and the budget stays missed:
 1. The systematic stall removed, 20 ns maximum step, reltol 1e-4: 12.5 s a cycle (conv_step).
 2. The leaner periphery on top of it: about 20 % less, as above.
 3. reltol 1e-3 with trtol 7 for the bridges: about 6 s a cycle, but the transient stopped at random.
-4. The bench fix with trtol 1 and reltol 1e-3: 7.8 s a cycle at tt and ff_hot with four runs sharing the machine, 13 s with more; loosening chgtol to halve it brought the stalls back.
+4. The bench fix with trtol 1 and reltol 1e-3: 7.8 s a cycle at tt and ff_hot with four runs sharing the machine, 13 s with more; loosening chgtol to halve the time points, or xtrtol 3 to save a third of them, brought the stalls back.
 
 CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at the 13.4 s of a crowded machine), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
 
