@@ -28,13 +28,8 @@ vin vin 0 1.125
 rin vin vinn 1k
 
 * CLOCK AND CONTROLS
-* the clock of the converter benches: 2 ns edges with a corner every 0.4 ns, repeating
-* from 250 ns, so no time step spans an edge
-vclk clks 0 pwl(0 0 0.4n {0.2*vddd} 0.8n {0.4*vddd} 1.2n {0.6*vddd} 1.6n {0.8*vddd} 2n {vddd}
-+ 250n {vddd} 500n {vddd} 500.4n {0.8*vddd} 500.8n {0.6*vddd} 501.2n {0.4*vddd} 501.6n {0.2*vddd} 502n 0
-+ 1000n 0 1000.4n {0.2*vddd} 1000.8n {0.4*vddd} 1001.2n {0.6*vddd} 1001.6n {0.8*vddd} 1002n {vddd}
-+ 1250n {vddd}) r=250n
-rclk clks clk 50
+* the clock of the converter benches
+.include $ROOT/benches/clock.inc
 vrst rsts 0 pwl(0 {vddd} 2.002u {vddd} 2.004u 0)
 rrst rsts rsti 1k
 vlo los 0 0

@@ -345,7 +345,7 @@ def rusage_figures(text, cycles, log):
     """Seconds, time points and Newton iterations per cycle from ngspice's rusage all."""
     found = {}
     for name, label in RUSAGE.items():
-        values = re.findall(rf"(?m)^{label}(?: \(seconds\))? = (\S+)\s*$", text)
+        values = re.findall(rf"(?m)^{re.escape(label)}(?: \(seconds\))? = (\S+)\s*$", text)
         if len(values) != 1:
             raise SimulationError(f"{log} prints '{label}' {len(values)} times, not once")
         found[name] = number(label, values[0])

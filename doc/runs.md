@@ -26,7 +26,7 @@ The symmetric code error of the ff_hot run is the gain error that quant's taps c
 
 ## With the bench fix (PWL clock, trtol 1)
 
-From the afternoon of 2026-12-20 the converter decks use the PWL clock with a corner every 0.4 ns through each edge and trtol 1 (no xtrtol, no cshunt), at reltol 1e-3 for conv and tm alike (the note "Converter transient stops at random"). These runs were started together on the 8-core machine with `signoff sim`, 16 ngspice runs at once for the first 70 minutes.
+From the afternoon of 2026-12-20 the converter decks use the PWL clock with a corner every 0.4 ns through each edge and trtol 1 (no xtrtol, no cshunt), at reltol 1e-3 for conv and tm alike (the note "Converter transient stops at random"). The first four rows (tm and conv at every corner, conv_edge and cmfb-start at tt) were started together on the 8-core machine, 16 ngspice runs at once for the first 70 minutes; the later rows ran with two to six runs sharing the machine.
 
 | Run | Date | Settings | Result |
 |---|---|---|---|

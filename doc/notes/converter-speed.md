@@ -62,7 +62,7 @@ The random stalls came from steps that spanned a fast edge (the note "Converter 
 
 The time points and iterations are the same in both runs, so the seconds depend on how many runs share the machine: a run slows by up to 1.8 times when eight or more share it, which points at the memory and the shared cache rather than the cores. A profile (`perf`, 3 cycles at tt) puts 54 % of the time in the PSP103 evaluation, 12 % in the maths library and 28 % in ngspice itself.
 
-These are start-up cycles, in which the integrators are held in reset and the comparator strobes; a converting cycle has the same phase edges. The load of one Newton iteration is 3.7 ms (98 s of 124 s in the device evaluation of a 10-cycle run, 3025 circuit equations).
+These are start-up cycles, in which the integrators are held in reset and the comparator strobes; a converting cycle has the same phase edges. In the 10-cycle run of the trtol 1 row in the table below, loading the matrix (the device evaluation) took 98 s of the 124 s, 3.7 ms a Newton iteration, with 3025 circuit equations.
 
 Where the points go, from the accepted points of a 10-cycle run at tt and reltol 1e-3 taken modulo the clock period: 480 of 535 a cycle fall in the 30 ns after the two clock edges, in three bursts after each: the clock edge and lvlup (0 to 3 ns, about 58 points), the gap stage (9 to 13 ns, about 52) and the delayed phase (19 to 23 ns, about 72). The step cap and the settling in between take about 55.
 
