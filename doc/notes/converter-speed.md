@@ -78,12 +78,26 @@ Other settings, each alone, 10 cycles of the same deck at tt (five runs side by 
 
 ## Attempts at the 2 s budget
 
-Four attempts are on record, and the budget stays missed:
+Five attempts are on record, and the budget stays missed:
 
 1. The systematic stall removed, 20 ns maximum step, reltol 1e-4: 12.5 s a cycle (conv_step).
 2. The leaner periphery on top of it: about 20 % less, as above.
 3. reltol 1e-3 with trtol 7 for the bridges: about 6 s a cycle, but the transient stopped at random.
 4. The bench fix with trtol 1 and reltol 1e-3: 7.8 s a cycle at tt and ff_hot with four runs sharing the machine, 13 s with more; loosening chgtol to halve the time points, or xtrtol 3 to save a third of them, brought the stalls back.
+5. The Newton and matrix settings below, each alone: at most 6 % less.
+
+A fifth attempt left the step control alone and tried the Newton and matrix settings, each alone, on 10 cycles of the conv deck from power-up (schematic, tt, reltol 1e-3, trtol 1, four runs side by side, 2026-12-20, scratch copies of the `make conv-timing` deck):
+
+| Setting | Time points | Newton iterations | Transient analysis time |
+|---|---|---|---|
+| product (Sparse, abstol 1e-12, vntol 1e-6) | 7380 | 26379 | 92.3 s |
+| abstol 1e-10 | 7360 | 26202 | 92.0 s |
+| abstol 1e-9, vntol 1e-5 | 7319 | 25026 | 88.8 s |
+| KLU | 7380 | 26379 | 86.8 s |
+
+None of them saves more than 6 %, so the time points set the cost. In the same deck 535 points a cycle are accepted, 414 of them in the 3.5 ns after each clock edge and in the two bursts of about 5 ns that follow it about 10 and 20 ns later (60, 69 and 76 points after the rising edge, 71, 72 and 66 after the falling one, cycles 4 to 10), and about 2.5 points a nanosecond track the slow gap ramps in between. Those bursts are chains of fast gates, which the truncation-error control follows in 40 ps steps at trtol 1, so no setting that keeps trtol 1 and chgtol 1e-14 can remove much of them.
+
+Closing the gap needs the looser truncation-error control (trtol 3 to 7 or chgtol 1e-13), which fails only because ngspice retries a failed step from the last Newton iterate. With the kit's compiled PSP103, which has no voltage limiting, that iterate can hold NaN, and no shorter step recovers (the note "Converter transient stops at random"). The transient loop in ngspice's source (dctran.c in a public copy of the repository, read for this note) cuts the step by 8 after a Newton failure and starts the next attempt from the failed iterate, which matches what the instrumented runs of that note saw in the installed ngspice-45.
 
 CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at the 13.4 s of a crowded machine), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
 
