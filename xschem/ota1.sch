@@ -34,18 +34,18 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=BN}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
 T {sink and tail reference} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MA6 l=4u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=IB}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=GA}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=BNC}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDD}
-T {1.25 uA} 580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MB4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MA5 current into MRC and R5, so FR = VCM/4} 580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MRC l=6u w=3.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=BNC}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=BNC}
-C {lab_pin.sym} 820 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 820 30 0 1 {name=l19 lab=FR}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
-T {long diode: sink Vds 0.36 V at ss_cold for the 0.75 V output} 780 50 0 0 0.2 0.2 {}
+T {replica of MC1 at its tt current density, so FN follows FR} 780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MB5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=BPC}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=BN}
@@ -98,24 +98,24 @@ C {lab_pin.sym} 220 410 0 1 {name=l53 lab=XP}
 C {lab_pin.sym} 180 440 0 0 {name=l54 lab=BPC}
 C {lab_pin.sym} 220 470 0 1 {name=l55 lab=OUTP}
 C {lab_pin.sym} 220 440 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 440 0 0 {name=MC1 l=4u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 440 0 0 {name=MC1 l=6u w=90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 410 0 1 {name=l57 lab=OUTN}
 C {lab_pin.sym} 380 440 0 0 {name=l58 lab=BNC}
 C {lab_pin.sym} 420 470 0 1 {name=l59 lab=FN}
 C {lab_pin.sym} 420 440 0 1 {name=l60 lab=VSS}
-T {long cascode for 80 dB at ff_hot} 380 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 440 0 0 {name=MC2 l=4u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long cascode, gain at the 0.75 V end of the swing at ff_hot} 380 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 440 0 0 {name=MC2 l=6u w=90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 410 0 1 {name=l61 lab=OUTP}
 C {lab_pin.sym} 580 440 0 0 {name=l62 lab=BNC}
 C {lab_pin.sym} 620 470 0 1 {name=l63 lab=FP}
 C {lab_pin.sym} 620 440 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 440 0 0 {name=MN1 l=2u w=2u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 440 0 0 {name=MN1 l=6u w=6u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 410 0 1 {name=l65 lab=FN}
 C {lab_pin.sym} 780 440 0 0 {name=l66 lab=BN}
 C {lab_pin.sym} 820 470 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 820 440 0 1 {name=l68 lab=VSS}
-T {fixed share of sink} 780 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 440 0 0 {name=MN2 l=2u w=2u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
+T {fixed share of sink, long for its output resistance at Vds 0.4 V} 780 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 440 0 0 {name=MN2 l=6u w=6u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 410 0 1 {name=l69 lab=FP}
 C {lab_pin.sym} 980 440 0 0 {name=l70 lab=BN}
 C {lab_pin.sym} 1020 470 0 1 {name=l71 lab=VSS}
@@ -237,3 +237,53 @@ C {lab_pin.sym} 1000 1350 0 1 {name=l156 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1510 0 1 {name=l157 lab=CMC}
 C {lab_pin.sym} 0 1570 0 1 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=MA1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} -20 1760 0 0 {name=l160 lab=VR}
+C {lab_pin.sym} 20 1790 0 1 {name=l161 lab=TA}
+C {lab_pin.sym} 20 1760 0 1 {name=l162 lab=VSS}
+T {servo pair, holds VR at VCM} -20 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1760 0 0 {name=MA2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1730 0 1 {name=l163 lab=GA}
+C {lab_pin.sym} 180 1760 0 0 {name=l164 lab=VCM}
+C {lab_pin.sym} 220 1790 0 1 {name=l165 lab=TA}
+C {lab_pin.sym} 220 1760 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1760 0 0 {name=MA3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1730 0 1 {name=l167 lab=TA}
+C {lab_pin.sym} 380 1760 0 0 {name=l168 lab=BN}
+C {lab_pin.sym} 420 1790 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 420 1760 0 1 {name=l170 lab=VSS}
+T {servo tail 1.25 uA, above the MA2 share of the VR current at every corner} 380 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1760 0 0 {name=MA4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 580 1760 0 0 {name=l172 lab=GA}
+C {lab_pin.sym} 620 1790 0 1 {name=l173 lab=GA}
+C {lab_pin.sym} 620 1760 0 1 {name=l174 lab=VDD}
+T {diode load, large for the MA5 to MA6 match} 580 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1760 0 0 {name=MA5 l=4u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1730 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 780 1760 0 0 {name=l176 lab=GA}
+C {lab_pin.sym} 820 1790 0 1 {name=l177 lab=VR}
+C {lab_pin.sym} 820 1760 0 1 {name=l178 lab=VDD}
+T {VCM over R1 to R4, 0.93 uA at tt} 780 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1760 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1730 0 1 {name=l179 lab=VR}
+C {lab_pin.sym} 1000 1790 0 1 {name=l180 lab=VSS}
+T {1 pF dominant pole, servo margin above 70 deg} 980 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1980 0 0 {name=R1 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1950 0 1 {name=l181 lab=VR}
+C {lab_pin.sym} 0 2010 0 1 {name=l182 lab=VR1}
+T {375 kohm units, the ratio sets FR} -20 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 1980 0 0 {name=R2 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1950 0 1 {name=l183 lab=VR1}
+C {lab_pin.sym} 200 2010 0 1 {name=l184 lab=VR2}
+C {sg13g2_pr/rhigh.sym} 400 1980 0 0 {name=R3 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1950 0 1 {name=l185 lab=VR2}
+C {lab_pin.sym} 400 2010 0 1 {name=l186 lab=VR3}
+C {sg13g2_pr/rhigh.sym} 600 1980 0 0 {name=R4 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1950 0 1 {name=l187 lab=VR3}
+C {lab_pin.sym} 600 2010 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 800 1980 0 0 {name=R5 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1950 0 1 {name=l189 lab=FR}
+C {lab_pin.sym} 800 2010 0 1 {name=l190 lab=VSS}
+T {one unit, FR = VCM/4} 780 2030 0 0 0.2 0.2 {}
