@@ -92,6 +92,18 @@ step-check: views
 	signoff sim $(LONG) conv_step --corner $(CORNER) --at maxstep=$(MAXSTEP) --at rtol=$(RTOL) --at ctol=$(CTOL) --out $(BUILD)/step/test
 	$(PYTHON) -m clista.stepcheck $(BUILD)/step/reference/spec/conv_step/*/run.log $(BUILD)/step/test/spec/conv_step/*/run.log
 
+# CROSSED CORNERS
+# Every block bench at the crossings of the supply and temperature ranges, outside CI.
+# Two runs at a time, and each result is recorded in doc/runs.md.
+CROSSED := benches/crossed.toml
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
+BLOCK_BENCHES := ota1_loop ota2_loop bias_start lvl quant_strobe bootsw int1_step int1_gain
+
+.PHONY: crossed
+
+crossed: netlists
+	signoff sim $(CROSSED) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossed
+
 # CHECK
 check: views
 	$(PYTHON) -m pytest -q tests

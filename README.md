@@ -81,6 +81,7 @@ The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, 7.8 t
 | `make conv-timing CORNER=tt` | The first 20 cycles of the conv deck with `rusage all`: seconds, time points and Newton iterations a cycle at the settings of conv and tm, and at reltol 1e-4 |
 | `make timing CORNER=tt MAXSTEP=20n RTOL=1e-3` | 32 cycles of the closed loop without the controller, with `rusage all` |
 | `make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3` | The same 32 cycles at the 2 ns reference and at the setting under test, compared strobe by strobe |
+| `make crossed` | Every block bench at six crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`), outside CI |
 | `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
 
 conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb, conv_step and the timing runs are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.

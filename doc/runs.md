@@ -63,3 +63,68 @@ These runs of 2026-12-19 used the first clkgen, whose RC delay stalled the trans
 | int1_step, 14 cycles | ss_cold | 2 ns | stopped at 3.56 us, with either solver |
 | int1_step, 14 cycles | ss_cold | 1 ns | ran through, 285 s |
 | conv, 2 ns, KLU | tt, ss_cold, ff_hot | 2 ns | stopped by hand after 2.5 h with no result |
+
+## Crossed corners
+
+The locked corners pair slow with cold and low supply, and fast with hot and high supply. Before the corners count as closed, every block bench runs once at the crossings of the specification's ranges (3.0 to 3.6 V, -40 to 85 C) that those pairs leave out. The crossings are the corners of `benches/crossed.toml`, which holds the block benches and rows of `signoff/clista.toml` and runs outside CI. VDDD follows VDD as in the locked corners. The design holds no HBT, so hbt only follows res and cap.
+
+| Crossing | Process | VDD | Temperature | res, cap, hbt | VDDD | Worst of the six crossings for |
+|---|---|---|---|---|---|---|
+| ss_hot | ss | 3.0 V | 85 C | wcs | 1.08 V | bootstrapped switch resistance, error left by the largest step |
+| ff_cold | ff | 3.6 V | -40 C | bcs | 1.32 V | phase margins in phase 2 and in reset, non-overlap gap, strobe margin, int1 gain error, bias settling on the 1 ms ramp |
+| ff_hot_low | ff | 3.0 V | 85 C | bcs | 1.08 V | OTA gain at the ends of the swing |
+| ss_cold_high | ss | 3.6 V | -40 C | wcs | 1.32 V | least bias current, so least slew current and the slowest step, common-mode margins in hold, highest booted gate |
+| ss_bcs | ss | 3.0 V | -40 C | bcs | 1.08 V | ota1 gain at the common mode |
+| ff_wcs | ff | 3.6 V | 85 C | wcs | 1.32 V | largest oxide and channel voltage of the bootstrapped switch |
+
+Run: `make crossed`, which is `signoff sim benches/crossed.toml ota1_loop ota2_loop bias_start lvl quant_strobe bootsw int1_step int1_gain --corner ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_bcs,ff_wcs -j 2 --out build/crossed`, on 2026-12-20 with the schematic netlists of commit 3408cf1 (the block circuits and benches are unchanged since ac1b690). Two ngspice runs at a time, one thread each. The run exited 0 after 15 minutes wall, and every run of every bench ran through. Every figure below is from the schematic.
+
+Each row is met at every crossing. The last column is the worst of tt, ss_cold and ff_hot in the CI run of commit ac1b690, for comparison.
+
+| Row | Limit | ss_hot | ff_cold | ff_hot_low | ss_cold_high | ss_bcs | ff_wcs | Locked corners |
+|---|---|---|---|---|---|---|---|---|
+| ota1_pm (deg) | 60 min | 106.1 | 96.7 | 104.0 | 97.5 | 103.0 | 98.9 | 100.2 |
+| ota1_cm_pm (deg) | 50 min | 100.0 | 90.3 | 96.4 | 91.7 | 95.6 | 93.2 | 93.6 |
+| ota2_pm (deg) | 60 min | 93.6 | 90.9 | 92.6 | 91.2 | 92.5 | 91.6 | 91.7 |
+| ota2_cm_pm (deg) | 50 min | 85.7 | 81.3 | 84.1 | 82.1 | 82.6 | 83.8 | 83.1 |
+| bias_startup, 1 us and 1 ms ramps (us) | 50 max | 0.13, 0 | 0.27, 9.60 | 0.19, 0 | 0.32, 5.63 | 0.18, 0 | 0.29, 0 | 0.26 |
+| ota1_pm_hold (deg, own) | 45 min | 93.8 | 90.0 | 92.1 | 90.7 | 92.0 | 91.2 | |
+| ota1_cm_pm_hold (deg, own) | 45 min | 95.7 | 91.6 | 94.8 | 90.9 | 93.6 | 92.5 | |
+| ota1_pm_reset (deg, own) | 45 min | 92.9 | 88.8 | 91.0 | 89.8 | 90.9 | 90.2 | |
+| ota2_pm_hold (deg, own) | 45 min | 91.9 | 90.8 | 91.5 | 90.8 | 91.5 | 90.9 | |
+| ota2_cm_pm_hold (deg, own) | 45 min | 90.5 | 88.0 | 90.0 | 87.8 | 89.0 | 89.0 | |
+| ota2_pm_reset (deg, own) | 45 min | 88.9 | 88.0 | 88.2 | 88.5 | 88.3 | 88.4 | 88.0 (all six hold and reset rows) |
+| ota1_gain (dB, own) | 80 min | 86.1 | 86.2 | 85.5 | 86.3 | 85.4 | 87.3 | 86.0 |
+| ota1_slew (uA, own) | 12.5 min | 18.4 | 19.6 | 23.8 | 15.0 | 19.4 | 18.5 | 14.6 |
+| bootsw_ron (ohm, own) | 500 max | 326.2 | 172.6 | 293.9 | 186.7 | 210.3 | 252.8 | 260 |
+| bootsw_oxide (V, own) | 3.7 max | 3.02 | 3.61 | 3.01 | 3.61 | 3.01 | 3.61 | 3.61 |
+| bootsw_channel (V, own) | 3.7 max | 3.02 | 3.61 | 3.01 | 3.61 | 3.01 | 3.61 | 3.61 |
+| int1_step_error (%, own) | 0.01 max | 0.0033 | 0.0004 | 0.0004 | 0.0020 | 0.0009 | 0.0018 | 0.0021 |
+| int1_slew (ns, own) | 250 max | 171.4 | 112.1 | 106.8 | 181.9 | 125.5 | 152.2 | 196 |
+| int1_gain_error (%, own) | 0.1 max | 0.017 | 0.028 | 0.021 | 0.018 | 0.021 | 0.023 | 0.027 |
+| strobe_margin (ns, own) | 0 min | 25.9 | 12.7 | 23.1 | 14.4 | 17.2 | 19.3 | 17.2 |
+| strobe_decisions (own) | 0 max | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| phase_gap (ns, own) | 5 min | 10.5 | 5.06 | 9.36 | 5.77 | 6.90 | 7.83 | 6.9 |
+| lvlup_works, latch_works, lvldn_works at VDD 3.0 and 3.6 V (own) | 1 min | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The lvl rows set VDD to 3.0 and 3.6 V themselves, so at each crossing only the process, temperature, passives and VDDD of the crossing apply to them.
+
+bootsw's largest oxide voltage is 3.615 V at ff_wcs, 3.613 V at ss_cold_high and 3.610 V at ff_cold, so the three stand within 5 mV of one another.
+
+Figures that no row bounds:
+
+| Figure | ss_hot | ff_cold | ff_hot_low | ss_cold_high | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| ota1 gain at the ends of the swing, dc_gain_swing_db (dB) | 61.5 | 80.7 | 51.1 | 81.1 | 77.8 | 74.5 |
+| ota2 gain at the ends of the swing (dB) | 59.7 | 79.3 | 49.5 | 79.9 | 76.4 | 71.9 |
+| ota1 unity-gain frequency in phase 2 (MHz) | 6.34 | 9.84 | 9.34 | 6.56 | 9.43 | 6.53 |
+| ota1 bench supply current (uA) | 95.7 | 101.2 | 124.9 | 77.3 | 99.6 | 96.7 |
+| Bias current IB1 (uA) | 2.44 | 2.55 | 3.18 | 1.94 | 2.54 | 2.44 |
+| Strobe lead before phase 1 ends (ns) | 10.9 | 5.29 | 9.70 | 6.01 | 7.15 | 8.12 |
+| Booted gate peak (V) | 4.66 | 4.73 | 4.50 | 5.05 | 4.57 | 4.97 |
+
+Two results need follow-up, and each has a note:
+- The OTA gain at the ends of the swing falls to 51.1 dB (ota1) and 49.5 dB (ota2) at ff_hot_low, against 59.2 and 56.4 dB at ff_hot. At 3.0 V and 85 C both output cascodes, the NMOS one on the low output and the PMOS one on the high output, are left with about 0.15 V (the note "OTA cascode headroom at 3.0 V and 85 C").
+- The non-overlap gap is 5.06 ns at ff_cold, 63 ps above its row, where the locked corners give at least 6.9 ns. The gap stages are fastest when cold, and the fast process and the 3.6 V supply add to it (the note "Non-overlap gap at fast and cold").
+
+Apart from these, the closest figures are the oxide and channel voltage of the bootstrapped switch (3.615 V against 3.7 V, the 3.6 V supply plus its edges, as at ff_hot) and the slew current at ss_cold_high (15.0 uA against 12.5 uA, above the 14.6 uA of ss_cold).
