@@ -13,4 +13,15 @@ The row is met, but with 1 % of margin, so any extra load on the phase lines or 
 
 ## Proposed fix
 
-Lengthen the channels of the six gap-stage inverters (MG1A to MG1C and MG2A to MG2C) from 4 to 4.5 um. The delay of those stages grows about with the square of the length, and they set most of the gap, so the smallest gap would rise to roughly 6 ns and the largest, at ss_hot, to roughly 13 ns, which phase 2 can spare. This is scaled from the length and not simulated. quant_strobe must then run at ff_cold and ss_hot, and int1_gain at ff_cold, because the strobe lead and the phase 2 length move with it.
+Lengthen the channels of the six gap-stage inverters (MG1A to MG1C and MG2A to MG2C) from 4 to 4.5 um. Their delay grows about with the square of the length, and they set most of the gap. We tried this on a scratch copy of the clkgen netlist (schematic, `signoff sim` of quant_strobe and int1_gain on 2026-12-20), and left the schematic as it is:
+
+| Figure | ff_cold, as drawn | ff_cold, 4.5 um | ss_hot, as drawn | ss_hot, 4.5 um |
+|---|---|---|---|---|
+| Gap | 5.06 ns | 6.27 ns | 10.53 ns | 13.01 ns |
+| Strobe lead | 5.29 ns | 6.49 ns | 10.88 ns | 13.35 ns |
+| Decision margin to delayed phase 2 | 12.7 ns | 15.1 ns | 25.9 ns | 30.9 ns |
+| Phase 2 length | 493.7 ns | 492.6 ns | 486.4 ns | 484.1 ns |
+| Wrong decisions | 0 | 0 | 0 | 0 |
+| int1 gain error (signed) | +0.028 % | +0.030 % | +0.017 % | +0.018 % |
+
+Phase 2 loses 2.3 ns at most. The change must still pass the locked corners, and int1_step at ss_hot, where the largest step leaves the most error, before it lands.
