@@ -27,11 +27,30 @@ rin vin vinn 1k
 
 * CLOCK
 * eight regular cycles, then a cycle whose phase 2 lasts 5 us
-vclk clks 0 pwl(0 0 2n {vddd} 500n {vddd} 502n 0 1u 0 1.002u {vddd} 1.5u {vddd} 1.502u 0
-+ 2u 0 2.002u {vddd} 2.5u {vddd} 2.502u 0 3u 0 3.002u {vddd} 3.5u {vddd} 3.502u 0
-+ 4u 0 4.002u {vddd} 4.5u {vddd} 4.502u 0 5u 0 5.002u {vddd} 5.5u {vddd} 5.502u 0
-+ 6u 0 6.002u {vddd} 6.5u {vddd} 6.502u 0 7u 0 7.002u {vddd} 7.5u {vddd} 7.502u 0
-+ 8u 0 8.002u {vddd} 8.5u {vddd} 8.502u 0 13.5u 0 13.502u {vddd} 14u {vddd})
+* A corner every 0.4 ns through each 2 ns edge makes every corner a breakpoint, so no time
+* step spans an edge and the level shifter switches over several steps (the note on the
+* random stall).
+vclk clks 0 pwl(0n 0 0.4n {0.2*vddd} 0.8n {0.4*vddd} 1.2n {0.6*vddd} 1.6n {0.8*vddd} 2n {vddd}
++ 500n {vddd} 500.4n {0.8*vddd} 500.8n {0.6*vddd} 501.2n {0.4*vddd} 501.6n {0.2*vddd} 502n 0
++ 1000n 0 1000.4n {0.2*vddd} 1000.8n {0.4*vddd} 1001.2n {0.6*vddd} 1001.6n {0.8*vddd}
++ 1002n {vddd} 1500n {vddd} 1500.4n {0.8*vddd} 1500.8n {0.6*vddd} 1501.2n {0.4*vddd}
++ 1501.6n {0.2*vddd} 1502n 0 2000n 0 2000.4n {0.2*vddd} 2000.8n {0.4*vddd} 2001.2n {0.6*vddd}
++ 2001.6n {0.8*vddd} 2002n {vddd} 2500n {vddd} 2500.4n {0.8*vddd} 2500.8n {0.6*vddd}
++ 2501.2n {0.4*vddd} 2501.6n {0.2*vddd} 2502n 0 3000n 0 3000.4n {0.2*vddd} 3000.8n {0.4*vddd}
++ 3001.2n {0.6*vddd} 3001.6n {0.8*vddd} 3002n {vddd} 3500n {vddd} 3500.4n {0.8*vddd}
++ 3500.8n {0.6*vddd} 3501.2n {0.4*vddd} 3501.6n {0.2*vddd} 3502n 0 4000n 0 4000.4n {0.2*vddd}
++ 4000.8n {0.4*vddd} 4001.2n {0.6*vddd} 4001.6n {0.8*vddd} 4002n {vddd} 4500n {vddd}
++ 4500.4n {0.8*vddd} 4500.8n {0.6*vddd} 4501.2n {0.4*vddd} 4501.6n {0.2*vddd} 4502n 0 5000n 0
++ 5000.4n {0.2*vddd} 5000.8n {0.4*vddd} 5001.2n {0.6*vddd} 5001.6n {0.8*vddd} 5002n {vddd}
++ 5500n {vddd} 5500.4n {0.8*vddd} 5500.8n {0.6*vddd} 5501.2n {0.4*vddd} 5501.6n {0.2*vddd}
++ 5502n 0 6000n 0 6000.4n {0.2*vddd} 6000.8n {0.4*vddd} 6001.2n {0.6*vddd} 6001.6n {0.8*vddd}
++ 6002n {vddd} 6500n {vddd} 6500.4n {0.8*vddd} 6500.8n {0.6*vddd} 6501.2n {0.4*vddd}
++ 6501.6n {0.2*vddd} 6502n 0 7000n 0 7000.4n {0.2*vddd} 7000.8n {0.4*vddd} 7001.2n {0.6*vddd}
++ 7001.6n {0.8*vddd} 7002n {vddd} 7500n {vddd} 7500.4n {0.8*vddd} 7500.8n {0.6*vddd}
++ 7501.2n {0.4*vddd} 7501.6n {0.2*vddd} 7502n 0 8000n 0 8000.4n {0.2*vddd} 8000.8n {0.4*vddd}
++ 8001.2n {0.6*vddd} 8001.6n {0.8*vddd} 8002n {vddd} 8500n {vddd} 8500.4n {0.8*vddd}
++ 8500.8n {0.6*vddd} 8501.2n {0.4*vddd} 8501.6n {0.2*vddd} 8502n 0 13500n 0 13500.4n {0.2*vddd}
++ 13500.8n {0.4*vddd} 13501.2n {0.6*vddd} 13501.6n {0.8*vddd} 13502n {vddd} 14000n {vddd})
 rclk clks clk 50
 xlck vdd vddd 0 clk ckh ckhb lvlup
 xclk vdd 0 ckh p1 p1b p1d p1db p2 p2b p2d p2db stb clkgen

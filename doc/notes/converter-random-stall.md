@@ -66,3 +66,7 @@ Instrumented runs, schematic, trapezoidal, reltol 1e-3, maximum step 20 ns, Spar
 | R4 | clkgen with three 4 um gap stages | PWL from 250 ns | 1 | ss_cold | 100 | 0 | 0 |
 
 Product runs with the fix (`signoff sim` of tm and conv at tt, ss_cold and ff_hot, make conv-edge and make cmfb-start at tt, 2026-12-20, schematic): 60 ranking runs of 2.5 cycles, six test-mode runs of 327 cycles and twelve conversions of 196 cycles, about 4500 cycles in all, ran through with no stop (doc/runs.md).
+
+## The same stall in int1_step
+
+int1_step kept a PWL clock whose edges were single 2 ns segments. After the OTAs got their cascode servo, it stopped at the ff_cold crossing with "timestep too small" at 13.5007 us, 0.7 ns into the last rising clock edge, with vrefp as the trouble node (`signoff sim benches/crossed.toml int1_step --corner ff_cold`, schematic, 2026-12-20). The same bench had run through at every locked corner and crossing before the change. Its clock now has a corner every 0.4 ns through each edge, as the converter decks have, and the same run went through (step error 0.0007 %, slew 115 ns). The other block benches still use pulse clocks with 2 ns edges and have not stopped at any corner or crossing.
