@@ -16,13 +16,13 @@ C {ipin.sym} -400 -160 0 0 {name=p9 lab=P1}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=P1B}
 C {ipin.sym} -400 -100 0 0 {name=p11 lab=P2}
 C {ipin.sym} -400 -70 0 0 {name=p12 lab=P2B}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB0 l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB0 l=3u w=6u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {IB diode, 2.5 uA at tt} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MB1 l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MB1 l=3u w=6u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=BN}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 980 0 0 0 {name=l22 lab=BNC}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=FS}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VSS}
 T {copy of MRC and R5, sinks the servo current from BPC} 980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MRP l=3u w=3.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MRP l=2u w=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=XR}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=BPC}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=BPC}
@@ -76,24 +76,24 @@ C {lab_pin.sym} 580 220 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 620 250 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 620 220 0 1 {name=l40 lab=VSS}
 T {input} 580 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 220 0 0 {name=MP1 l=2u w=4u ng=1 m=34 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 220 0 0 {name=MP1 l=3u w=6u ng=1 m=34 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 780 220 0 0 {name=l42 lab=IB}
 C {lab_pin.sym} 820 250 0 1 {name=l43 lab=XN}
 C {lab_pin.sym} 820 220 0 1 {name=l44 lab=VDD}
 T {tail/2 plus output branch, long for its output resistance at Vsd 0.4 V} 780 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 220 0 0 {name=MP2 l=2u w=4u ng=1 m=34 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 220 0 0 {name=MP2 l=3u w=6u ng=1 m=34 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 980 220 0 0 {name=l46 lab=IB}
 C {lab_pin.sym} 1020 250 0 1 {name=l47 lab=XP}
 C {lab_pin.sym} 1020 220 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MC3 l=3u w=90u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MC3 l=2u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l49 lab=XN}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=BPC}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=OUTN}
 C {lab_pin.sym} 20 440 0 1 {name=l52 lab=VDD}
 T {long folding cascode, gain at the 2.25 V end of the swing at 3.0 V and 85 C} -20 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MC4 l=3u w=90u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MC4 l=2u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=l53 lab=XP}
 C {lab_pin.sym} 180 440 0 0 {name=l54 lab=BPC}
 C {lab_pin.sym} 220 470 0 1 {name=l55 lab=OUTP}
