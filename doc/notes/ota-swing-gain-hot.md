@@ -29,6 +29,8 @@ The old BNC source (MB3) and diode (MB4) are removed. Two resizes in the output 
 
 A longer cascode buys more gain but costs common-mode margin, because its gate capacitance loads FN, where the CMFB current enters. In scratch runs of ota2_loop at ff_hot, 42u/8u cascodes gave 82.3 dB at the swing ends but a common-mode margin of 57.8 deg, while 32u/6u gives 81.7 dB and 71.1 deg. The CMFB share of the sink (MN3, MN4) is not lengthened, to keep its gate load on CMC.
 
+The same servo current now also sets the PMOS cascode gate BPC, through MRS and R7 (a copy of MRC and R5) and a replica of MC3 hung from VDD. That branch, the resizes of the PMOS side that came with it and their figures are in the note "OTA cascode headroom at 3.0 V and 85 C". The figures in this note predate it.
+
 ## Results
 
 The rows ota1_swing_gain and ota2_swing_gain (at least 80 dB) judge dc_gain_swing_db. The figures below come from `signoff sim signoff/clista.toml ota1_loop --corner C` and the same for ota2_loop, on the schematic, 2026-12-20. The old figures are from the same command on commit 3408cf1 and the new ones on commit 94a379b.
