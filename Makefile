@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all views netlists check clean
+.PHONY: all views netlists layout check clean
 
 all: views
 	signoff sim signoff/clista.toml conv --corner tt
@@ -25,6 +25,20 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT OF INT1
+# LVS compares the drawing with int1 and its leaves less their cparasitic wire loads,
+# which are estimates for schematic runs and which the drawn wiring replaces.
+INT1_LEAVES := $(addprefix $(BUILD)/netlist/,ota1.spice chopper.spice bootsw.spice hvnand2.spice hvinv.spice)
+
+layout: $(BUILD)/gds/int1.gds $(BUILD)/lvs/int1.spice
+
+$(BUILD)/gds/int1.gds: layout/int1.py spice/int1.spice $(INT1_LEAVES)
+	$${PYTHON_EXE:-python3} layout/int1.py
+
+$(BUILD)/lvs/int1.spice: spice/int1.spice $(INT1_LEAVES)
+	@mkdir -p $(@D)
+	cat $^ | grep -iv ' cparasitic ' > $@
 
 # CONTROLLER
 # vlnggen exits 0 when Verilator fails and names its library after the last

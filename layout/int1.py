@@ -1,0 +1,433 @@
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2/libs.tech/klayout/python')
+sys.path[:0] = [KIT, os.path.join(KIT, 'pycell4klayout-api/source/python')]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+GDS = os.path.join(ROOT, 'build/gds/int1.gds')
+PNG = os.path.join(ROOT, 'doc/plots/int1_layout.png')
+NETLISTS = [os.path.join(ROOT, 'spice/int1.spice')] + [
+    os.path.join(ROOT, 'build/netlist', name + '.spice')
+    for name in ('ota1', 'chopper', 'bootsw', 'hvnand2', 'hvinv')]
+
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0),
+    'pSD': (14, 0), 'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0),
+    'Metal3': (30, 0), 'NWell': (31, 0), 'ThickGateOx': (44, 0), 'Via3': (49, 0),
+    'Metal4': (50, 0), 'Metal4.pin': (50, 2), 'Via4': (66, 0), 'Metal5': (67, 0),
+    'TopVia1': (125, 0), 'TopMetal1': (126, 0),
+}
+
+TRACK = 0.6        # pitch of M3 tracks and M4 risers
+FINGER_MAX = 4.0   # widest finger, so that every row stays low
+INSTANCE_MAX = 30  # um of fingers in one PCell, so that N+ stays within 20 um of a tie (LU.b)
+GAP = 0.6          # between devices of one row
+WELL_GAP = 3.6     # between NWells on different nets (NW.b1 and the PCell's 0.62 um margins)
+TIE_EVERY = 12.0
+UNIT_X, UNIT_Y = 21.0, 30.0   # pitch of the capacitor slots
+
+
+# NETLIST
+
+def read_subckts():
+    subckts = {}
+    for path in NETLISTS:
+        lines = []
+        for raw in open(path):
+            raw = raw.rstrip('\n')
+            if raw.startswith('+') and lines:
+                lines[-1] += ' ' + raw[1:]
+            else:
+                lines.append(raw)
+        current = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith('*'):
+                continue
+            key = words[0].lower()
+            if key == '.subckt':
+                current = {'ports': words[2:], 'elements': []}
+                subckts[words[1]] = current
+            elif key.startswith('.ends'):
+                current = None
+            elif current is not None and key.startswith('x'):
+                nets = [w for w in words[1:] if '=' not in w]
+                params = dict(w.lower().split('=') for w in words[1:] if '=' in w)
+                current['elements'].append((words[0], nets[:-1], nets[-1], params))
+    return subckts
+
+
+def value(text):
+    scale = {'u': 1.0, 'n': 1e-3, 'p': 1e-6}
+    match = re.match(r'([0-9.eE+-]+)([unp]?)', text)
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def flatten(subckts, name, prefix='', mapping=None):
+    mapping = mapping or {}
+    devices = []
+    for element, nets, model, params in subckts[name]['elements']:
+        nets = [mapping.get(n, prefix + n) for n in nets]
+        if model in subckts:
+            inner = dict(zip(subckts[model]['ports'], nets))
+            devices += flatten(subckts, model, prefix + element + '.', inner)
+        elif model in ('sg13_hv_nmos', 'sg13_hv_pmos'):
+            devices.append({'name': prefix + element, 'kind': model[-4:], 'd': nets[0], 'g': nets[1],
+                            's': nets[2], 'b': nets[3], 'w': value(params['w']), 'l': value(params['l']),
+                            'm': int(params.get('m', 1)), 'ng': int(params.get('ng', 1))})
+        elif model == 'cap_cmim':
+            devices.append({'name': prefix + element, 'kind': 'cmim', 'top': nets[0], 'bottom': nets[1],
+                            'w': value(params['w']), 'l': value(params['l'])})
+        # cparasitic wire loads are dropped: the drawn wires replace them
+    return devices
+
+
+# DRAWING PRIMITIVES
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell('int1')
+        self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index[layer]).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def pcell(self, name, params, x, y):
+        cell = self.layout.create_cell(name, 'SG13_dev', params)
+        if cell is None:
+            raise SystemExit('no PCell ' + name)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        dbu = self.layout.dbu
+        return [s.box.to_dtype(dbu) for s in cell.shapes(self.layout.layer(*LAYERS[layer])).each()
+                if s.is_box()]
+
+    def via(self, layer, x, y, below, above):
+        half = 0.095
+        self.box(layer, x - half, y - half, x + half, y + half)
+        for metal in (below, above):
+            self.box(metal, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def label(self, text, x, y):
+        self.box('Metal4.pin', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.top.shapes(self.index['Metal4.pin']).insert(pya.DText(text, pya.DTrans(x, y)))
+        self.top.shapes(self.index['Metal4']).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+# CHANNELS AND RISERS
+# A channel is a band of horizontal M3 tracks. Each terminal reaches its net's track
+# by a vertical M2 stub (or an M5 strip in the capacitor array); nets that leave a
+# channel, and every port, go on through a vertical M4 riser right of everything.
+
+class Channel:
+    def __init__(self, name, metal='Metal2'):
+        self.name = name
+        self.metal = metal
+        self.taps = []     # (net, x, y_from)
+        self.y0 = None
+        self.tracks = {}
+
+    def add(self, net, x, y_from):
+        self.taps.append((net, x, y_from))
+
+    def nets(self):
+        return sorted({net for net, _, _ in self.taps})
+
+    def height(self):
+        return 1.0 + TRACK * max(1, len(self.tracks) or len(self.nets()))
+
+    def track_y(self, net):
+        return self.y0 + 0.5 + TRACK * self.tracks[net]
+
+
+# DEVICES
+
+def fold(device):
+    per_unit = max(1, math.ceil(device['w'] / FINGER_MAX - 1e-9)) if device['ng'] == 1 else device['ng']
+    finger = round(device['w'] / per_unit, 3)
+    fingers = per_unit * device['m']
+    pitch = device['l'] + 0.38
+    most = max(1, int(INSTANCE_MAX // pitch))
+    pieces = []
+    while fingers:
+        count = min(most, fingers)
+        pieces.append((finger, count))
+        fingers -= count
+    return pieces
+
+
+class Row:
+    def __init__(self, kind, devices, wells=False):
+        self.kind = kind
+        self.devices = devices
+        self.wells = wells
+        self.items = []    # ('mos', device, finger, count, x) or ('tie', net, x)
+        self.width = 0.0
+        self.height = 0.0
+
+    def plan(self):
+        x = 0.0
+        last_tie = -1e9
+        body = None
+        for device in self.devices:
+            if device['b'] != body and body is not None:
+                x += WELL_GAP - GAP
+            if device['b'] != body or x - last_tie > TIE_EVERY:
+                self.items.append(('tie', device['b'], x))
+                last_tie = x
+                x += 1.0 + GAP
+            body = device['b']
+            for finger, count in fold(device):
+                if x - last_tie > TIE_EVERY:
+                    self.items.append(('tie', body, x))
+                    last_tie = x
+                    x += 1.0 + GAP
+                self.items.append(('mos', device, finger, count, x))
+                self.height = max(self.height, finger)
+                x += count * (device['l'] + 0.38) + 0.3 + GAP
+        self.items.append(('tie', body, x))
+        self.width = x + 1.0
+        self.height = max(self.height, 1.0)
+
+
+def draw_row(drawing, row, y, below, above):
+    groups = []
+    for item in row.items:
+        if item[0] == 'tie':
+            _, net, x = item
+            drawing.box('Activ', x, y, x + 1.0, y + 1.0)
+            drawing.box('Cont', x + 0.42, y + 0.42, x + 0.58, y + 0.58)
+            drawing.box('Metal1', x + 0.35, y + 0.35, x + 0.65, y + 0.65)
+            if row.kind == 'nmos':
+                drawing.box('pSD', x - 0.1, y - 0.1, x + 1.1, y + 1.1)
+            drawing.via('Via1', x + 0.5, y + 0.5, 'Metal1', 'Metal2')
+            below.add(net, x + 0.5, y + 0.5)
+            if not groups or groups[-1][0] != net:
+                groups.append([net, x, x + 1.0])
+            groups[-1][2] = x + 1.0
+            continue
+        _, device, finger, count, x = item
+        cell = drawing.pcell('nmosHV' if row.kind == 'nmos' else 'pmosHV',
+                             {'w': '%.3fu' % (finger * count), 'l': '%.3fu' % device['l'], 'ng': count}, x, y)
+        stripes = sorted(drawing.shapes_of(cell, 'Metal1'), key=lambda b: b.left)
+        polys = sorted(drawing.shapes_of(cell, 'GatPoly'), key=lambda b: b.left)
+        top = y + finger
+        for index, stripe in enumerate(stripes):
+            net = device['s'] if index % 2 == 0 else device['d']
+            xs = x + stripe.center().x
+            drawing.via('Via1', xs, y + 0.155, 'Metal1', 'Metal2')
+            below.add(net, xs, y + 0.155)
+        left, right = x + polys[0].left, x + polys[-1].right
+        drawing.box('GatPoly', left, top + 0.17, right, top + 0.48)
+        for poly in polys:
+            xc = x + poly.center().x
+            drawing.box('Cont', xc - 0.08, top + 0.25, xc + 0.08, top + 0.41)
+        first, last = x + polys[0].center().x, x + polys[-1].center().x
+        drawing.box('Metal1', first - 0.13, top + 0.20, last + 0.13, top + 0.46)
+        xg = x + polys[len(polys) // 2].center().x
+        drawing.via('Via1', xg, top + 0.40, 'Metal1', 'Metal2')
+        above.add(device['g'], xg, top + 0.40)
+        if groups:
+            groups[-1][2] = max(groups[-1][2], x + stripes[-1].right)
+    drawing.box('ThickGateOx', -0.8, y - 0.8, row.width + 0.8, y + row.height + 0.8)
+    if row.kind == 'pmos':
+        for net, x0, x1 in groups:
+            drawing.box('NWell', x0 - 0.62, y - 0.62, x1 + 0.62, y + row.height + 0.62)
+        runs = []
+        for item in row.items:
+            if item[0] == 'mos':
+                _, device, finger, count, x = item
+                x1 = x + count * (device['l'] + 0.38) + 0.3
+                if runs and runs[-1][1] >= x - GAP - 0.01:
+                    runs[-1][1] = x1
+                else:
+                    runs.append([x, x1])
+        for x0, x1 in runs:
+            drawing.box('pSD', x0 - 0.18, y - 0.4, x1 + 0.18, y + row.height + 0.4)
+
+
+# CAPACITOR ARRAY
+
+def cap_slots(devices):
+    by_name = {d['name']: d for d in devices}
+    sampling = {
+        'AP': ['xcap1', 'xcap2'], 'BP': ['xcbp1', 'xcbp2'],
+        'AN': ['xcan1', 'xcan2'], 'BN': ['xcbn1', 'xcbn2']}
+    # common centroid of halves A and B and of both sides, two rows of four
+    pattern = [['AP', 'BN', 'BP', 'AN'], ['AN', 'BP', 'BN', 'AP']]
+    taken = {key: list(names) for key, names in sampling.items()}
+    feedback = {'P': ['xcfa%d' % i for i in range(1, 9)], 'N': ['xcfb%d' % i for i in range(1, 9)]}
+    slots = {}
+    for row in range(2):
+        for column in range(12):
+            if 4 <= column < 8:
+                name = taken[pattern[row][column - 4]].pop(0)
+            else:
+                side = 'P' if (row + column) % 2 == 0 else 'N'
+                name = feedback[side].pop(0)
+            slots[(row + 1, column + 1)] = by_name[name]
+    dummy = {'name': 'dummy', 'kind': 'cmim', 'top': 'VSS', 'bottom': 'VSS', 'w': 18.2, 'l': 18.2}
+    for row in range(4):
+        for column in range(14):
+            slots.setdefault((row, column), dummy)
+    extras = [d for d in devices if d['kind'] == 'cmim' and '.' in d['name']]
+    for column, device in enumerate(extras):
+        slots[(4, column)] = device
+    return slots
+
+
+def draw_caps(drawing, slots, y_base, gaps):
+    for (row, column), device in sorted(slots.items()):
+        x = column * UNIT_X
+        y = y_base + row * UNIT_Y
+        drawing.pcell('cmim', {'w': '%.2fu' % device['w'], 'l': '%.2fu' % device['l']}, x, y)
+        side = device['w']
+        # bottom plate: an M5 strip down into the gap below
+        drawing.box('Metal5', x + side - 2.0, y - 0.6, x + side - 1.0, y - 1.0)
+        gaps[row].add(device['bottom'], x + side - 1.5, ('down', y - 0.6))
+        # top plate: a TopMetal1 tab onto an M5 island in the gap above
+        tx = x + 2.5
+        drawing.box('TopMetal1', tx - 0.82, y + side - 0.4, tx + 0.82, y + side + 1.9)
+        drawing.box('TopVia1', tx - 0.21, y + side + 1.06, tx + 0.21, y + side + 1.48)
+        gaps[row + 1].add(device['top'], tx, ('up', y + side + 0.96))
+
+
+def draw_cap_strips(drawing, gap):
+    for net, x, (direction, y_from) in gap.taps:
+        yt = gap.track_y(net)
+        if direction == 'down':
+            drawing.box('Metal5', x - 0.5, y_from, x + 0.5, yt - 0.3)
+        else:
+            drawing.box('Metal5', x - 0.5, y_from, x + 0.5, yt + 0.3)
+        drawing.via('Via4', x, yt, 'Metal4', 'Metal5')
+        drawing.via('Via3', x, yt, 'Metal3', 'Metal4')
+        drawing.box('Metal4', x - 0.25, yt - 0.25, x + 0.25, yt + 0.25)  # M4.d area
+
+
+# ROUTING
+
+def assign_tracks(channels, risers):
+    for channel in channels:
+        for index, net in enumerate(channel.nets()):
+            channel.tracks[net] = index
+
+
+def draw_channel(drawing, channel, risers):
+    for net in channel.nets():
+        yt = channel.track_y(net)
+        xs = [x for n, x, _ in channel.taps if n == net]
+        if net in risers:
+            xs.append(risers[net])
+        drawing.box('Metal3', min(xs) - 0.145, yt - 0.1, max(xs) + 0.145, yt + 0.1)
+        if net in risers:
+            drawing.via('Via3', risers[net], yt, 'Metal3', 'Metal4')
+    if channel.metal != 'Metal2':
+        return
+    for net, x, y_from in channel.taps:
+        yt = channel.track_y(net)
+        drawing.box('Metal2', x - 0.1, min(y_from, yt), x + 0.1, max(y_from, yt))
+        drawing.via('Via2', x, yt, 'Metal2', 'Metal3')
+
+
+# OTA
+
+def ota_rows(devices):
+    ota = [d for d in devices if d['name'].startswith('xota.') and d['kind'] != 'cmim']
+    return [Row('nmos', [d for d in ota if d['kind'] == 'nmos']),
+            Row('pmos', [d for d in ota if d['kind'] == 'pmos'])]
+
+
+# BLOCK
+
+def main():
+    subckts = read_subckts()
+    ports = subckts['int1']['ports']
+    devices = flatten(subckts, 'int1')
+    mos = [d for d in devices if d['kind'] != 'cmim']
+    boot = [d for d in mos if re.match(r'xb[ab][pn]\.', d['name'])]
+    rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot]
+    rows = ota_rows(devices) + [
+        Row('nmos', [d for d in rest if d['kind'] == 'nmos']),
+        Row('pmos', [d for d in rest if d['kind'] == 'pmos']),
+        Row('nmos', [d for d in boot if d['kind'] == 'nmos']),
+        Row('pmos', [d for d in boot if d['kind'] == 'pmos'])]
+    for row in rows:
+        row.plan()
+
+    # channels below (sources and drains) and above (gates) each row
+    drawing = Drawing()
+    channels = []
+    pairs = []
+    for index, row in enumerate(rows):
+        below, above = Channel('sd%d' % index), Channel('g%d' % index)
+        pairs.append((below, above))
+        channels += [below, above]
+
+    # the rows are drawn once the channel heights are known
+    slots = cap_slots(devices)
+    gaps = [Channel('cap%d' % i, metal='Metal5') for i in range(6)]
+    probe = Drawing()
+    for row, (below, above) in zip(rows, pairs):
+        draw_row(probe, row, 0.0, below, above)
+    draw_caps(probe, slots, 0.0, gaps)
+
+    width = max(max(row.width for row in rows), 14 * UNIT_X) + 3.0
+    count = {}
+    for channel in channels + gaps:
+        for net in channel.nets():
+            count[net] = count.get(net, 0) + 1
+    riser_nets = sorted(n for n in count if count[n] > 1 or n in ports)
+    riser_nets += [p for p in ports if p not in riser_nets]
+    risers = {net: width + TRACK * i for i, net in enumerate(riser_nets)}
+    assign_tracks(channels + gaps, risers)
+
+    for channel in channels + gaps:
+        channel.taps = []
+    y = 0.0
+    for row, (below, above) in zip(rows, pairs):
+        below.y0 = y
+        y += below.height() + 1.0
+        draw_row(drawing, row, y, below, above)
+        y += row.height + 1.2
+        above.y0 = y
+        y += above.height() + 1.6
+    y_caps = y + 1.0 + max(g.height() for g in gaps) + 1.0
+    draw_caps(drawing, slots, y_caps, gaps)
+    gaps[0].y0 = y_caps - 0.6 - gaps[0].height()
+    for row in range(1, 6):
+        gaps[row].y0 = y_caps + (row - 1) * UNIT_Y + 18.8 + 0.5 + (UNIT_Y - 19.4 - gaps[row].height()) / 2
+        if row == 5:
+            gaps[row].y0 = y_caps + 4 * UNIT_Y + 18.8 + 1.5
+    for channel in channels + gaps:
+        draw_channel(drawing, channel, risers)
+    for gap in gaps:
+        draw_cap_strips(drawing, gap)
+
+    # risers and port labels
+    top = gaps[5].y0 + gaps[5].height() + 1.0
+    for net, x in risers.items():
+        ys = [c.track_y(net) for c in channels + gaps if net in c.tracks]
+        y0 = min(ys) if ys else top - 2.0
+        y1 = top if net in ports else max(ys)
+        drawing.box('Metal4', x - 0.1, y0 - 0.145, x + 0.1, y1 + 0.145)
+        if net in ports:
+            drawing.label(net, x, y1)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    drawing.layout.write(GDS)
+    print('int1: %d devices, %.1f x %.1f um' % (len(devices), risers[riser_nets[-1]] + 1.0, top))
+
+
+if __name__ == '__main__':
+    main()
