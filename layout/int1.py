@@ -12,6 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 GDS = os.path.join(ROOT, 'build/gds/int1.gds')
 PNG = os.path.join(ROOT, 'doc/plots/int1_layout.png')
+LYP = os.path.join(KIT, '..', 'tech', 'sg13g2.lyp')
 NETLISTS = [os.path.join(ROOT, 'spice/int1.spice')] + [
     os.path.join(ROOT, 'build/netlist', name + '.spice')
     for name in ('ota1', 'chopper', 'bootsw', 'hvnand2', 'hvinv')]
@@ -24,6 +25,7 @@ LAYERS = {
     'TopVia1': (125, 0), 'TopMetal1': (126, 0),
 }
 
+GRID = 0.005
 TRACK = 0.6        # pitch of M3 tracks and M4 risers
 FINGER_MAX = 4.0   # widest finger, so that every row stays low
 INSTANCE_MAX = 30  # um of fingers in one PCell, so that N+ stays within 20 um of a tie (LU.b)
@@ -98,6 +100,7 @@ class Drawing:
         self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (round(v / GRID) * GRID for v in (x0, y0, x1, y1))
         self.top.shapes(self.index[layer]).insert(
             pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
@@ -137,6 +140,7 @@ class Channel:
         self.taps = []     # (net, x, y_from)
         self.y0 = None
         self.tracks = {}
+        self.rows = 0
 
     def add(self, net, x, y_from):
         self.taps.append((net, x, y_from))
@@ -145,7 +149,7 @@ class Channel:
         return sorted({net for net, _, _ in self.taps})
 
     def height(self):
-        return 1.0 + TRACK * max(1, len(self.tracks) or len(self.nets()))
+        return 1.0 + TRACK * max(1, self.rows or len(self.nets()))
 
     def track_y(self, net):
         return self.y0 + 0.5 + TRACK * self.tracks[net]
@@ -176,11 +180,25 @@ class Row:
         self.width = 0.0
         self.height = 0.0
 
+    def pieces(self):
+        for entry in self.devices:
+            if isinstance(entry, tuple):
+                # a matched pair, one finger an instance, in the order ABBA
+                first, second = entry
+                fingers = [f for f, count in fold(first) for _ in range(count)]
+                for index, finger in enumerate(fingers):
+                    pair = (first, second) if index % 2 == 0 else (second, first)
+                    for device in pair:
+                        yield device, finger, 1
+            else:
+                for finger, count in fold(entry):
+                    yield entry, finger, count
+
     def plan(self):
         x = 0.0
         last_tie = -1e9
         body = None
-        for device in self.devices:
+        for device, finger, count in self.pieces():
             if device['b'] != body and body is not None:
                 x += WELL_GAP - GAP
             if device['b'] != body or x - last_tie > TIE_EVERY:
@@ -188,14 +206,9 @@ class Row:
                 last_tie = x
                 x += 1.0 + GAP
             body = device['b']
-            for finger, count in fold(device):
-                if x - last_tie > TIE_EVERY:
-                    self.items.append(('tie', body, x))
-                    last_tie = x
-                    x += 1.0 + GAP
-                self.items.append(('mos', device, finger, count, x))
-                self.height = max(self.height, finger)
-                x += count * (device['l'] + 0.38) + 0.3 + GAP
+            self.items.append(('mos', device, finger, count, x))
+            self.height = max(self.height, finger)
+            x += count * (device['l'] + 0.38) + 0.3 + GAP
         self.items.append(('tie', body, x))
         self.width = x + 1.0
         self.height = max(self.height, 1.0)
@@ -317,10 +330,57 @@ def draw_cap_strips(drawing, gap):
 
 # ROUTING
 
+def span(channel, net, risers):
+    xs = [x for n, x, _ in channel.taps if n == net]
+    if net in risers:
+        xs.append(risers[net])
+    return min(xs), max(xs)
+
+
 def assign_tracks(channels, risers):
     for channel in channels:
-        for index, net in enumerate(channel.nets()):
+        ends = []
+        for net in sorted(channel.nets(), key=lambda n: span(channel, n, risers)):
+            start, end = span(channel, net, risers)
+            free = [i for i, last in enumerate(ends) if last + TRACK + 0.3 < start]
+            index = free[0] if free else len(ends)
+            if index == len(ends):
+                ends.append(end)
+            ends[index] = end
             channel.tracks[net] = index
+        channel.rows = len(ends)
+
+
+def place_risers(channels, gaps, ports, forbidden):
+    # Each riser goes near the middle of its net's terminals, on a free M4 slot. A riser
+    # that reaches the capacitor array keeps clear of the via stacks there.
+    terminals = {}
+    for channel in channels + gaps:
+        for net, x, _ in channel.taps:
+            terminals.setdefault(net, []).append(x)
+    spans = {}
+    for channel in channels + gaps:
+        for net in channel.nets():
+            spans[net] = spans.get(net, 0) + 1
+    nets = sorted(n for n in terminals if spans[n] > 1 or n in ports)
+    nets += [p for p in ports if p not in nets]
+    taken = set()
+    risers = {}
+    for net in sorted(nets, key=lambda n: -len(terminals.get(n, []))):
+        xs = sorted(terminals.get(net, [0.0]))
+        target = round(xs[len(xs) // 2] / TRACK)
+        capped = net in ports or any(net in g.nets() for g in gaps)
+        for step in range(2000):
+            slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
+            x = slot * TRACK
+            if slot in taken or x < 0.5:
+                continue
+            if capped and any(abs(x - f) < 0.8 for f in forbidden):
+                continue
+            break
+        taken.add(slot)
+        risers[net] = x
+    return risers
 
 
 def draw_channel(drawing, channel, risers):
@@ -329,7 +389,11 @@ def draw_channel(drawing, channel, risers):
         xs = [x for n, x, _ in channel.taps if n == net]
         if net in risers:
             xs.append(risers[net])
-        drawing.box('Metal3', min(xs) - 0.145, yt - 0.1, max(xs) + 0.145, yt + 0.1)
+        # as wide as the via pads, so that two pads leave no notch; long enough for M3.d
+        x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+        if x1 - x0 < 0.6:
+            x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
+        drawing.box('Metal3', x0, yt - 0.145, x1, yt + 0.145)
         if net in risers:
             drawing.via('Via3', risers[net], yt, 'Metal3', 'Metal4')
     if channel.metal != 'Metal2':
@@ -342,10 +406,33 @@ def draw_channel(drawing, channel, risers):
 
 # OTA
 
+# The folded cascodes and their sinks are mirrored about the middle of the first row, the
+# input pair is interleaved beside its tail, and the bias and CMFB switches take the ends.
+# Devices added to ota1 later land at the end of their row.
+OTA_CASCODES = ['XMN3', 'XMN1', 'XMC1', 'XMC2', 'XMN2', 'XMN4']
+OTA_INPUT = ['XMB2', 'XMB4', 'XMB5', ('XMI1', 'XMI2'), 'XMT']
+OTA_LOADS = ['XMB0', 'XMB1', 'XMB3', 'XMB6', 'XMC3', 'XMP1', 'XMP2', 'XMC4']
+
+
 def ota_rows(devices):
-    ota = [d for d in devices if d['name'].startswith('xota.') and d['kind'] != 'cmim']
-    return [Row('nmos', [d for d in ota if d['kind'] == 'nmos']),
-            Row('pmos', [d for d in ota if d['kind'] == 'pmos'])]
+    ota = {d['name'][5:]: d for d in devices if d['name'].startswith('xota.') and d['kind'] != 'cmim'}
+    used = set()
+
+    def pick(names):
+        picked = []
+        for name in names:
+            if isinstance(name, tuple):
+                picked.append(tuple(ota[n] for n in name))
+            else:
+                picked.append(ota[name])
+            used.update(name if isinstance(name, tuple) else [name])
+        return picked
+
+    cascodes, inputs, loads = pick(OTA_CASCODES), pick(OTA_INPUT), pick(OTA_LOADS)
+    for name, device in ota.items():
+        if name not in used:
+            (loads if device['kind'] == 'pmos' else inputs).append(device)
+    return [Row('nmos', cascodes), Row('nmos', inputs), Row('pmos', loads)]
 
 
 # BLOCK
@@ -358,10 +445,8 @@ def main():
     boot = [d for d in mos if re.match(r'xb[ab][pn]\.', d['name'])]
     rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot]
     rows = ota_rows(devices) + [
-        Row('nmos', [d for d in rest if d['kind'] == 'nmos']),
-        Row('pmos', [d for d in rest if d['kind'] == 'pmos']),
-        Row('nmos', [d for d in boot if d['kind'] == 'nmos']),
-        Row('pmos', [d for d in boot if d['kind'] == 'pmos'])]
+        Row('nmos', [d for d in rest + boot if d['kind'] == 'nmos']),
+        Row('pmos', [d for d in rest + boot if d['kind'] == 'pmos'])]
     for row in rows:
         row.plan()
 
@@ -383,13 +468,8 @@ def main():
     draw_caps(probe, slots, 0.0, gaps)
 
     width = max(max(row.width for row in rows), 14 * UNIT_X) + 3.0
-    count = {}
-    for channel in channels + gaps:
-        for net in channel.nets():
-            count[net] = count.get(net, 0) + 1
-    riser_nets = sorted(n for n in count if count[n] > 1 or n in ports)
-    riser_nets += [p for p in ports if p not in riser_nets]
-    risers = {net: width + TRACK * i for i, net in enumerate(riser_nets)}
+    forbidden = [x for gap in gaps for _, x, _ in gap.taps]
+    risers = place_risers(channels, gaps, ports, forbidden)
     assign_tracks(channels + gaps, risers)
 
     for channel in channels + gaps:
@@ -410,6 +490,8 @@ def main():
         if row == 5:
             gaps[row].y0 = y_caps + 4 * UNIT_Y + 18.8 + 1.5
     for channel in channels + gaps:
+        if os.environ.get('INT1_DEBUG'):
+            print(channel.name, round(channel.y0, 3), channel.rows, round(channel.height(), 3))
         draw_channel(drawing, channel, risers)
     for gap in gaps:
         draw_cap_strips(drawing, gap)
@@ -426,7 +508,18 @@ def main():
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
-    print('int1: %d devices, %.1f x %.1f um' % (len(devices), risers[riser_nets[-1]] + 1.0, top))
+    plot(GDS)
+    print('int1: %d devices, %.1f x %.1f um' % (len(devices), width, top))
+
+
+def plot(path):
+    view = pya.LayoutView()
+    view.load_layout(path, True)
+    view.load_layer_props(LYP)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    view.save_image(PNG, 1200, 960)
 
 
 if __name__ == '__main__':
