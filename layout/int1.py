@@ -307,7 +307,6 @@ def draw_caps(drawing, slots, y_base, gaps):
         drawing.pcell('cmim', {'w': '%.2fu' % device['w'], 'l': '%.2fu' % device['l']}, x, y)
         side = device['w']
         # bottom plate: an M5 strip down into the gap below
-        drawing.box('Metal5', x + side - 2.0, y - 0.6, x + side - 1.0, y - 1.0)
         gaps[row].add(device['bottom'], x + side - 1.5, ('down', y - 0.6))
         # top plate: a TopMetal1 tab onto an M5 island in the gap above
         tx = x + 2.5
@@ -406,9 +405,9 @@ def draw_channel(drawing, channel, risers):
 
 # OTA
 
-# The folded cascodes and their sinks are mirrored about the middle of the first row, the
-# input pair is interleaved beside its tail, and the bias and CMFB switches take the ends.
-# Devices added to ota1 later land at the end of their row.
+# The folded cascodes and their sinks are mirrored about the middle of the first row and the
+# input pair is interleaved beside its tail. The CMFB switches, and any device added to ota1
+# later, go to the end of their row.
 OTA_CASCODES = ['XMN3', 'XMN1', 'XMC1', 'XMC2', 'XMN2', 'XMN4']
 OTA_INPUT = ['XMB2', 'XMB4', 'XMB5', ('XMI1', 'XMI2'), 'XMT']
 OTA_LOADS = ['XMB0', 'XMB1', 'XMB3', 'XMB6', 'XMC3', 'XMP1', 'XMP2', 'XMC4']
@@ -490,8 +489,6 @@ def main():
         if row == 5:
             gaps[row].y0 = y_caps + 4 * UNIT_Y + 18.8 + 1.5
     for channel in channels + gaps:
-        if os.environ.get('INT1_DEBUG'):
-            print(channel.name, round(channel.y0, 3), channel.rows, round(channel.height(), 3))
         draw_channel(drawing, channel, risers)
     for gap in gaps:
         draw_cap_strips(drawing, gap)
