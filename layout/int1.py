@@ -289,14 +289,15 @@ def cap_slots(devices):
             else:
                 side = 'P' if (row + column) % 2 == 0 else 'N'
                 name = feedback[side].pop(0)
-            slots[(row + 1, column + 1)] = by_name[name]
+            slots[(row + 2, column + 1)] = by_name[name]
     dummy = {'name': 'dummy', 'kind': 'cmim', 'top': 'VSS', 'bottom': 'VSS', 'w': 18.2, 'l': 18.2}
-    for row in range(4):
+    for row in range(1, 5):
         for column in range(14):
             slots.setdefault((row, column), dummy)
+    # the bootstrap and CMFB capacitors take the row nearest their transistors
     extras = [d for d in devices if d['kind'] == 'cmim' and '.' in d['name']]
     for column, device in enumerate(extras):
-        slots[(4, column)] = device
+        slots[(0, column)] = device
     return slots
 
 
