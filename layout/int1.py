@@ -32,7 +32,8 @@ INSTANCE_MAX = 30  # um of fingers in one PCell, so that N+ stays within 20 um o
 GAP = 0.6          # between devices of one row
 WELL_GAP = 3.6     # between NWells on different nets (NW.b1 and the PCell's 0.62 um margins)
 TIE_EVERY = 12.0
-UNIT_X, UNIT_Y = 21.0, 30.0   # pitch of the capacitor slots
+UNIT_X = 21.0   # pitch of the capacitor slots; the row pitch follows the tracks between rows
+SUMMING = {'BP', 'BN', 'VGA', 'VGB'}   # charge here is signal, and chopping does not remove it
 
 
 # NETLIST
@@ -301,10 +302,10 @@ def cap_slots(devices):
     return slots
 
 
-def draw_caps(drawing, slots, y_base, gaps):
+def draw_caps(drawing, slots, y_base, pitch, gaps):
     for (row, column), device in sorted(slots.items()):
         x = column * UNIT_X
-        y = y_base + row * UNIT_Y
+        y = y_base + row * pitch
         drawing.pcell('cmim', {'w': '%.2fu' % device['w'], 'l': '%.2fu' % device['l']}, x, y)
         side = device['w']
         # bottom plate: an M5 strip down into the gap below
@@ -338,22 +339,35 @@ def span(channel, net, risers):
 
 
 def assign_tracks(channels, risers):
+    # Left-edge packing. A summing-node net keeps two free tracks on either side along
+    # its length, so that no clock runs beside it.
     for channel in channels:
-        ends = []
+        rows = []
         for net in sorted(channel.nets(), key=lambda n: span(channel, n, risers)):
             start, end = span(channel, net, risers)
-            free = [i for i, last in enumerate(ends) if last + TRACK + 0.3 < start]
-            index = free[0] if free else len(ends)
-            if index == len(ends):
-                ends.append(end)
-            ends[index] = end
+            quiet = net in SUMMING
+
+            def clashes(index, guarded):
+                if not 0 <= index < len(rows):
+                    return False
+                return any(a - TRACK - 0.3 < end and start < b + TRACK + 0.3 and (guarded or q)
+                           for a, b, q in rows[index])
+
+            index = 0
+            while clashes(index, True) or any(clashes(index + k, quiet) for k in (-2, -1, 1, 2)):
+                index += 1
+            while index >= len(rows):
+                rows.append([])
+            rows[index].append((start, end, quiet))
             channel.tracks[net] = index
-        channel.rows = len(ends)
+        channel.rows = len(rows)
 
 
 def place_risers(channels, gaps, ports, forbidden):
     # Each riser goes near the middle of its net's terminals, on a free M4 slot. A riser
-    # that reaches the capacitor array keeps clear of the via stacks there.
+    # that reaches the capacitor array keeps clear of the via stacks there. A summing-node
+    # riser runs in a gap between two columns of capacitors, never under another net's
+    # plate, and keeps six free slots on either side.
     terminals = {}
     for channel in channels + gaps:
         for net, x, _ in channel.taps:
@@ -366,19 +380,22 @@ def place_risers(channels, gaps, ports, forbidden):
     nets += [p for p in ports if p not in nets]
     taken = set()
     risers = {}
-    for net in sorted(nets, key=lambda n: -len(terminals.get(n, []))):
+    for net in sorted(nets, key=lambda n: (n not in SUMMING, -len(terminals.get(n, [])))):
         xs = sorted(terminals.get(net, [0.0]))
         target = round(xs[len(xs) // 2] / TRACK)
-        capped = net in ports or any(net in g.nets() for g in gaps)
-        for step in range(2000):
+        guard = 6 if net in SUMMING else 0
+        capped = any(net in g.nets() for g in gaps)
+        for step in range(4000):
             slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
             x = slot * TRACK
-            if slot in taken or x < 0.5:
+            if x < 0.5 or any(slot + k in taken for k in range(-guard, guard + 1)):
+                continue
+            if net in SUMMING and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
                 continue
             if capped and any(abs(x - f) < 0.8 for f in forbidden):
                 continue
             break
-        taken.add(slot)
+        taken.update(slot + k for k in range(-guard, guard + 1))
         risers[net] = x
     return risers
 
@@ -465,7 +482,7 @@ def main():
     probe = Drawing()
     for row, (below, above) in zip(rows, pairs):
         draw_row(probe, row, 0.0, below, above)
-    draw_caps(probe, slots, 0.0, gaps)
+    draw_caps(probe, slots, 0.0, 30.0, gaps)
 
     width = max(max(row.width for row in rows), 14 * UNIT_X) + 3.0
     forbidden = [x for gap in gaps for _, x, _ in gap.taps]
@@ -483,26 +500,26 @@ def main():
         above.y0 = y
         y += above.height() + 1.6
     y_caps = y + 1.0 + max(g.height() for g in gaps) + 1.0
-    draw_caps(drawing, slots, y_caps, gaps)
+    pitch = 18.8 + 1.5 + max(g.height() for g in gaps) + 1.0
+    draw_caps(drawing, slots, y_caps, pitch, gaps)
     gaps[0].y0 = y_caps - 0.6 - gaps[0].height()
     for row in range(1, 6):
-        gaps[row].y0 = y_caps + (row - 1) * UNIT_Y + 18.8 + 0.5 + (UNIT_Y - 19.4 - gaps[row].height()) / 2
-        if row == 5:
-            gaps[row].y0 = y_caps + 4 * UNIT_Y + 18.8 + 1.5
+        gaps[row].y0 = y_caps + (row - 1) * pitch + 18.8 + 1.5
     for channel in channels + gaps:
         draw_channel(drawing, channel, risers)
     for gap in gaps:
         draw_cap_strips(drawing, gap)
 
     # risers and port labels
+    # Port risers run down to the lower edge, which keeps the clocks out of the capacitor array.
     top = gaps[5].y0 + gaps[5].height() + 1.0
     for net, x in risers.items():
         ys = [c.track_y(net) for c in channels + gaps if net in c.tracks]
-        y0 = min(ys) if ys else top - 2.0
-        y1 = top if net in ports else max(ys)
+        y0 = -1.0 if net in ports else min(ys)
+        y1 = max(ys) if ys else 1.0
         drawing.box('Metal4', x - 0.1, y0 - 0.145, x + 0.1, y1 + 0.145)
         if net in ports:
-            drawing.label(net, x, y1)
+            drawing.label(net, x, y0)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
