@@ -33,7 +33,7 @@ GAP = 0.6          # between devices of one row
 WELL_GAP = 3.6     # between NWells on different nets (NW.b1 and the PCell's 0.62 um margins)
 TIE_EVERY = 12.0
 UNIT_X = 21.0   # pitch of the capacitor slots; the row pitch follows the tracks between rows
-SUMMING = {'BP', 'BN', 'VGA', 'VGB'}   # charge here is signal, and chopping does not remove it
+SUMMING = {'BP', 'BN', 'VGA', 'VGB', 'OIP', 'OIN'}   # charge put on these nets ends on Cf1
 
 
 # NETLIST
@@ -365,9 +365,9 @@ def assign_tracks(channels, risers):
 
 def place_risers(channels, gaps, ports, forbidden):
     # Each riser goes near the middle of its net's terminals, on a free M4 slot. A riser
-    # that reaches the capacitor array keeps clear of the via stacks there. A summing-node
-    # riser runs in a gap between two columns of capacitors, never under another net's
-    # plate, and keeps six free slots on either side.
+    # that reaches the capacitor array keeps clear of the via stacks there, and a summing
+    # node's runs in a gap between two columns of capacitors, never under another net's
+    # plate. A summing-node riser keeps six free slots on either side.
     terminals = {}
     for channel in channels + gaps:
         for net, x, _ in channel.taps:
@@ -390,7 +390,7 @@ def place_risers(channels, gaps, ports, forbidden):
             x = slot * TRACK
             if x < 0.5 or any(slot + k in taken for k in range(-guard, guard + 1)):
                 continue
-            if net in SUMMING and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
+            if net in SUMMING and capped and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
                 continue
             if capped and any(abs(x - f) < 0.8 for f in forbidden):
                 continue

@@ -4,15 +4,15 @@ The first LVS of the drawn int1 (`signoff run signoff/int1.toml --only drc,lvs`,
 
 `make layout` therefore also writes `build/lvs/int1.spice`, which is int1 and its five leaves with the cparasitic lines removed, and `signoff/int1.toml` compares the layout with that file. Once the converter benches take the extracted int1, the wire loads should leave `spice/int1.spice` and ota1 themselves, and the configuration can then name the sources directly.
 
-The estimates are well below what the first drawing gives. Totals per net from `signoff extract signoff/int1.toml int1` (Magic, capacitance only, every capacitor on the net including coupling to other signals, 2026-12-20, extracted layout):
+The estimates are well below what the drawing gives. Totals per net from `signoff extract signoff/int1.toml int1` on the drawing with guarded summing nodes (Magic, capacitance only, every capacitor on the net including coupling to other signals, 2026-12-20, extracted layout):
 
-| Net | Estimate in the schematic | First drawing |
+| Net | Estimate in the schematic | Drawing |
 |---|---|---|
-| VGA, VGB (OTA side of Cf1) | 30 fF | 184 fF, 191 fF |
-| V1P, V1N | 50 fF | 223 fF, 253 fF |
-| BP, BN | 20 fF | 90 fF, 86 fF |
-| OIP, OIN | 10 fF | 29 fF, 20 fF |
-| ota1 XP, XN | 5 fF | 72 fF, 47 fF |
-| ota1 CMC | 5 fF | 111 fF |
+| VGA, VGB (OTA side of Cf1) | 30 fF | 98 fF, 95 fF |
+| V1P, V1N | 50 fF | 214 fF, 192 fF |
+| BP, BN | 20 fF | 55 fF, 53 fF |
+| OIP, OIN | 10 fF | 32 fF, 25 fF |
+| ota1 XP, XN | 5 fF | 72 fF, 50 fF |
+| ota1 CMC | 5 fF | 90 fF |
 
-Most of it is M3 tracks and M4 risers, which run beside other nets for up to 300 um. V1P and V1N also carry the Metal5 bottom plates of eight Cf1 units each. The largest single couplings are to VSS (V1P 79 fF, VGA 61 fF).
+Most of it is M3 tracks and M4 risers, which run beside other nets for up to 250 um, and the largest share goes to VSS (46 fF of VGA). V1P and V1N also carry the Metal5 bottom plates of eight Cf1 units each.
