@@ -343,7 +343,16 @@ def assign_tracks(channels, risers):
     # its length, so that no clock runs beside it.
     for channel in channels:
         rows = []
-        for net in sorted(channel.nets(), key=lambda n: span(channel, n, risers)):
+        order = sorted(channel.nets(), key=lambda n: span(channel, n, risers))
+        if channel.metal == 'Metal5':
+            # Between capacitor rows the summing nodes take the lowest tracks, nearest the
+            # top plates that they serve, and VSS runs between them and the bottom plates.
+            summing = [n for n in order if n in SUMMING]
+            for index, net in enumerate(summing + ['VSS'] * ('VSS' in order)):
+                channel.tracks[net] = index
+                rows.append([(-1e9, 1e9, False)])
+            order = [n for n in order if n not in channel.tracks]
+        for net in order:
             start, end = span(channel, net, risers)
             quiet = net in SUMMING
 
