@@ -346,8 +346,9 @@ def assign_tracks(channels, risers):
         order = sorted(channel.nets(), key=lambda n: span(channel, n, risers))
         if channel.metal == 'Metal5':
             # Between capacitor rows the summing nodes take the lowest tracks, nearest the
-            # top plates that they serve, and VSS runs between them and the bottom plates.
-            summing = [n for n in order if n in SUMMING]
+            # top plates that they serve, in an order that couples each side only to itself
+            # and VGA to VGB. VSS runs between them and the bottom plates.
+            summing = [n for n in ('BP', 'VGA', 'VGB', 'BN') if n in order]
             for index, net in enumerate(summing + ['VSS'] * ('VSS' in order)):
                 channel.tracks[net] = index
                 rows.append([(-1e9, 1e9, False)])

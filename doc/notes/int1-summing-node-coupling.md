@@ -1,25 +1,26 @@
-# Clock coupling into the Cs1 top plates of the drawn int1
+# Clock coupling into the summing nodes of the drawn int1
 
-The first drawing of int1 that passed DRC and LVS gave a gain error of 6.36 % in int1_gain at ff_hot, against 0.027 % for the schematic. Both single steps came out about 23 mV too positive at v1, whatever the sign of the reference, so each cycle added a fixed charge of about 90 fC. A conversion would read that as an input offset near 46 mV, because the charge enters ahead of the input chopper and Thue-Morse sequencing does not remove it.
+The drawing of int1 at commit 276f513, the first that we simulated, passed DRC and LVS and gave a gain error of 6.36 % in int1_gain at ff_hot, against 0.027 % for the schematic. Both single steps came out about 23 mV too positive at v1, whatever the sign of the reference, so each cycle added a fixed charge of about 90 fC. A conversion would read that as an input offset near 46 mV, because the charge enters ahead of the input chopper and Thue-Morse sequencing does not remove it.
 
 The extracted netlist showed why. The M4 riser of BN ran beside the riser of P2 for most of its length (20 fF between them), and the riser of BP beside the bootstrapped gate of one input switch. BN floats between the opening of its phase-1 switch and the closing of its phase-2 switch, so the rising P2 edge puts its charge on BN and the phase-2 switch then passes it to VGB and Cf1. The charge of the falling edge goes to VCM in phase 1 and is lost, so the two edges do not cancel.
 
-We changed the routing of the four summing nodes (BP, BN, VGA and VGB):
+We changed the routing of the summing nodes (BP, BN, VGA, VGB) and of the OTA inputs (OIP, OIN) in three steps:
 
-- Their tracks keep two free tracks on either side along their whole length.
-- Their risers keep six free slots (3.6 um) on either side and run in the gaps between capacitor columns, never under another net's plate.
-- Port risers run to the lower edge of the block, so that no clock crosses the capacitor array.
+- Their tracks keep two free tracks on either side along their whole length, and their risers six free slots (3.6 um). Risers that reach the capacitor array run in the gaps between capacitor columns, never under another net's plate. Port risers run to the lower edge of the block, so that no clock crosses the array (458b498).
+- OIP and OIN got the same guard, after RST was found 5.8 fF from OIP against 0.9 fF from OIN (5169637).
+- Between capacitor rows the summing nodes take the tracks nearest the top plates, with VSS between them and the bottom-plate tracks. This took the coupling of TAP into VGB from 3.9 fF to 0.6 fF (5fc741f).
 
-The clock coupling that differs between the P and N summing nodes fell from 31 fF to under 4 fF in total (no single net above 1.2 fF). The same benches on the new extraction, with the extracted int1 included in place of `spice/int1.spice` in scratch copies of the decks (`signoff sim` of int1_gain at ff_hot and int1_step at ss_cold, 2026-12-20):
+The coupling to switching nets that differs between the P and N summing nodes is now under 5 fF in total for each pair, and no single net differs by more than 1.8 fF. Each drawing was extracted with `signoff extract signoff/int1.toml int1`, and the benches ran on scratch copies of their decks that include the extracted int1 in place of `spice/int1.spice` (`signoff sim`, int1_gain at ff_hot and int1_step at ss_cold, 2026-12-20):
 
-| Figure | Schematic | First drawing | Summing nodes guarded |
-|---|---|---|---|
-| int1_gain gain_error_pct, ff_hot | 0.027 | 6.36 | 0.056 |
-| int1_gain step_error_pos_pct, ff_hot | -0.061 | -6.44 | 0.109 |
-| int1_gain step_error_neg_pct, ff_hot | -0.024 | 2.04 | 0.035 |
-| int1_step step_error_pct, ss_cold | 0.0021 | 0.016 | 0.0031 |
-| int1_step slew_ns, ss_cold | 196 | 213 | 207 |
+| Figure | Schematic | 276f513 | 458b498 | 5169637 | 5fc741f |
+|---|---|---|---|---|---|
+| int1_gain gain_error_pct, ff_hot | 0.027 | 6.36 | 0.056 | 0.132 | 0.121 |
+| int1_gain step_error_pos_pct, ff_hot | -0.061 | -6.44 | 0.109 | -0.109 | -0.129 |
+| int1_gain step_error_neg_pct, ff_hot | -0.024 | 2.04 | 0.035 | 0.067 | 0.033 |
+| int1_gain vpos0 (v1 after reset), ff_hot | 0.07 uV | -0.81 mV | -7.1 mV | 0.43 mV | 0.44 mV |
+| int1_step step_error_pct, ss_cold | 0.0021 | 0.016 | 0.0031 | 0.0066 | 0.0062 |
+| int1_step slew_ns, ss_cold | 196 | 213 | 207 | 205 | 206 |
 
 The schematic figures of int1_step are those of the last clean-clone CI run. The int1_gain schematic figures are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
 
-Both step errors of the guarded drawing are still larger than the schematic's by about 0.1 % of a step. Read as a gain and an offset, that is 0.09 % more integrator gain and -0.3 mV a step at v1. The differential output after the reset is released (vpos0) is -7 mV against under 1 uV in the schematic. Neither has been traced yet. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
+The gain error of the last drawing misses the 0.1 % of our own row. The same deck with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. With the capacitors on BP and BN left out it gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only the capacitance of BP and BN to VSS (0.121 %), or only their coupling to the sampling nodes TAP to TBN (0.119 %), changes nothing, so the remaining error sits in their coupling to each other, to the summing nodes, to the OTA outputs and to the CMFB capacitors. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
