@@ -544,7 +544,7 @@ def plot(path):
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 1200, 960)
+    view.save_image(PNG, 900, 720)
 
 
 if __name__ == '__main__':

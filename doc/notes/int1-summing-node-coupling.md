@@ -9,18 +9,19 @@ We changed the routing of the summing nodes (BP, BN, VGA, VGB) and of the OTA in
 - Their tracks keep two free tracks on either side along their whole length, and their risers six free slots (3.6 um). Risers that reach the capacitor array run in the gaps between capacitor columns, never under another net's plate. Port risers run to the lower edge of the block, so that no clock crosses the array (458b498).
 - OIP and OIN got the same guard, after RST was found 5.8 fF from OIP against 0.9 fF from OIN (5169637).
 - Between capacitor rows the summing nodes take the tracks nearest the top plates, with VSS between them and the bottom-plate tracks. This took the coupling of TAP into VGB from 3.9 fF to 0.6 fF (5fc741f).
+- Their order there is BP, VGA, VGB, BN, so that each side couples to itself and VGA to VGB (0c847fe).
 
 The coupling to switching nets that differs between the P and N summing nodes is now under 5 fF in total for each pair, and no single net differs by more than 1.8 fF. Each drawing was extracted with `signoff extract signoff/int1.toml int1`, and the benches ran on scratch copies of their decks that include the extracted int1 in place of `spice/int1.spice` (`signoff sim`, int1_gain at ff_hot and int1_step at ss_cold, 2026-12-20):
 
-| Figure | Schematic | 276f513 | 458b498 | 5169637 | 5fc741f |
-|---|---|---|---|---|---|
-| int1_gain gain_error_pct, ff_hot | 0.027 | 6.36 | 0.056 | 0.132 | 0.121 |
-| int1_gain step_error_pos_pct, ff_hot | -0.061 | -6.44 | 0.109 | -0.109 | -0.129 |
-| int1_gain step_error_neg_pct, ff_hot | -0.024 | 2.04 | 0.035 | 0.067 | 0.033 |
-| int1_gain vpos0 (v1 after reset), ff_hot | 0.07 uV | -0.81 mV | -7.1 mV | 0.43 mV | 0.44 mV |
-| int1_step step_error_pct, ss_cold | 0.0021 | 0.016 | 0.0031 | 0.0066 | 0.0062 |
-| int1_step slew_ns, ss_cold | 196 | 213 | 207 | 205 | 206 |
+| Figure | Schematic | 276f513 | 458b498 | 5169637 | 5fc741f | 0c847fe |
+|---|---|---|---|---|---|---|
+| int1_gain gain_error_pct, ff_hot | 0.027 | 6.36 | 0.056 | 0.132 | 0.121 | 0.126 |
+| int1_gain step_error_pos_pct, ff_hot | -0.061 | -6.44 | 0.109 | -0.109 | -0.129 | -0.133 |
+| int1_gain step_error_neg_pct, ff_hot | -0.024 | 2.04 | 0.035 | 0.067 | 0.033 | 0.034 |
+| int1_gain vpos0 (v1 after reset), ff_hot | 0.07 uV | -0.81 mV | -7.1 mV | 0.43 mV | 0.44 mV | 0.40 mV |
+| int1_step step_error_pct, ss_cold | 0.0021 | 0.016 | 0.0031 | 0.0066 | 0.0062 | 0.0062 |
+| int1_step slew_ns, ss_cold | 196 | 213 | 207 | 205 | 206 | 206 |
 
 The schematic figures of int1_step are those of the last clean-clone CI run. The int1_gain schematic figures are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
 
-The gain error of the last drawing misses the 0.1 % of our own row. The same deck with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. With the capacitors on BP and BN left out it gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only the capacitance of BP and BN to VSS (0.121 %), or only their coupling to the sampling nodes TAP to TBN (0.119 %), changes nothing, so the remaining error sits in their coupling to each other, to the summing nodes, to the OTA outputs and to the CMFB capacitors. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
+The gain error of the last drawing misses the 0.1 % of our own row. The deck of 5fc741f with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. With the capacitors on BP and BN left out it gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only the capacitance of BP and BN to VSS (0.121 %), or only their coupling to the sampling nodes TAP to TBN (0.119 %), changes nothing, so the remaining error sits in their coupling to each other, to the summing nodes, to the OTA outputs and to the CMFB capacitors. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
