@@ -435,7 +435,7 @@ def draw_channel(drawing, channel, risers):
 
 # The folded cascodes and their sinks are mirrored about the middle of the first row and the
 # input pair is interleaved beside its tail. The CMFB switches, and any device added to ota1
-# later, go to the end of their row.
+# later, go to the end of their row, and a name that ota1 no longer holds is skipped.
 OTA_CASCODES = ['XMN3', 'XMN1', 'XMC1', 'XMC2', 'XMN2', 'XMN4']
 OTA_INPUT = ['XMB2', 'XMB4', 'XMB5', ('XMI1', 'XMI2'), 'XMT']
 OTA_LOADS = ['XMB0', 'XMB1', 'XMB3', 'XMB6', 'XMC3', 'XMP1', 'XMP2', 'XMC4']
@@ -448,6 +448,8 @@ def ota_rows(devices):
     def pick(names):
         picked = []
         for name in names:
+            if not set(name if isinstance(name, tuple) else [name]) <= set(ota):
+                continue
             if isinstance(name, tuple):
                 picked.append(tuple(ota[n] for n in name))
             else:
