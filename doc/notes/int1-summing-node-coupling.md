@@ -24,4 +24,4 @@ The coupling to switching nets that differs between the P and N summing nodes is
 
 The schematic figures of int1_step are those of the last clean-clone CI run. The int1_gain schematic figures are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
 
-The gain error of the last drawing misses the 0.1 % of our own row. The deck of 5fc741f with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. With the capacitors on BP and BN left out it gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only one group of their capacitors changes little: to VSS 0.121 %, to the sampling nodes TAP to TBN 0.119 % (both on 5fc741f), to each other and the other summing nodes 0.112 %, to the OTA outputs and ota1's inner nets 0.155 % (both on 0c847fe). The error therefore comes from the wiring of BP and BN as a whole. The schematic shows how sensitive it is: 10 fF from BN to ground added in the int1_gain deck at ff_hot moves the gain error from 0.027 % to 0.056 %, and 10 fF on both BP and BN leaves it at 0.026 %. What matters is the difference between the two nodes, about 0.003 % a femtofarad, and the drawing does not yet control that difference to a few femtofarads. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
+The gain error of the last drawing misses the 0.1 % of our own row. The deck of 458b498 with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. The deck of 5fc741f with the capacitors on BP and BN left out gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only one group of their capacitors changes little: to VSS 0.121 %, to the sampling nodes TAP to TBN 0.119 % (both on 5fc741f), to each other and the other summing nodes 0.112 %, to the OTA outputs and ota1's inner nets 0.155 % (both on 0c847fe). The error therefore comes from the wiring of BP and BN as a whole. The schematic shows how sensitive it is: 10 fF from BN to ground added in the int1_gain deck at ff_hot moves the gain error from 0.027 % to 0.056 %, and 10 fF on both BP and BN leaves it at 0.026 %. What matters is the difference between the two nodes, about 0.003 % a femtofarad, and the drawing does not yet control that difference to a few femtofarads. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
