@@ -87,7 +87,7 @@ def flatten(subckts, name, prefix='', mapping=None):
         elif model == 'cap_cmim':
             devices.append({'name': prefix + element, 'kind': 'cmim', 'top': nets[0], 'bottom': nets[1],
                             'w': value(params['w']), 'l': value(params['l'])})
-        # cparasitic wire loads are dropped: the drawn wires replace them
+        # the drawn wiring replaces the cparasitic wire loads
     return devices
 
 
@@ -130,9 +130,9 @@ class Drawing:
 
 
 # CHANNELS AND RISERS
-# A channel is a band of horizontal M3 tracks. Each terminal reaches its net's track
-# by a vertical M2 stub (or an M5 strip in the capacitor array); nets that leave a
-# channel, and every port, go on through a vertical M4 riser right of everything.
+# A channel is a band of horizontal M3 tracks. Each terminal reaches its net's track by a
+# vertical M2 stub, or by an M5 strip in the capacitor array. Nets that leave a channel,
+# and every port, go on through a vertical M4 riser near their terminals.
 
 class Channel:
     def __init__(self, name, metal='Metal2'):
@@ -416,7 +416,8 @@ def draw_channel(drawing, channel, risers):
         xs = [x for n, x, _ in channel.taps if n == net]
         if net in risers:
             xs.append(risers[net])
-        # as wide as the via pads, so that two pads leave no notch; long enough for M3.d
+        # Tracks are as wide as the via pads, so that two pads leave no notch, and long
+        # enough for M3.d.
         x0, x1 = min(xs) - 0.145, max(xs) + 0.145
         if x1 - x0 < 0.6:
             x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
@@ -522,8 +523,8 @@ def main():
     for gap in gaps:
         draw_cap_strips(drawing, gap)
 
-    # risers and port labels
-    # Port risers run down to the lower edge, which keeps the clocks out of the capacitor array.
+    # Port risers run down to the lower edge, which keeps the clocks out of the capacitor
+    # array, and carry their labels there.
     top = gaps[5].y0 + gaps[5].height() + 1.0
     for net, x in risers.items():
         ys = [c.track_y(net) for c in channels + gaps if net in c.tracks]
