@@ -22,6 +22,14 @@ The coupling to switching nets that differs between the P and N summing nodes is
 | int1_step step_error_pct, ss_cold | 0.0021 | 0.016 | 0.0031 | 0.0066 | 0.0062 | 0.0062 |
 | int1_step slew_ns, ss_cold | 196 | 213 | 207 | 205 | 206 | 206 |
 
+The last drawing (0c847fe) at every corner, same scratch decks:
+
+| Corner | int1_gain gain_error_pct | int1_step step_error_pct | int1_step slew_ns |
+|---|---|---|---|
+| tt | 0.116 | 0.0016 | 148 |
+| ss_cold | 0.130 | 0.0062 | 206 |
+| ff_hot | 0.126 | 0.0014 | 110 |
+
 The schematic figures of int1_step are those of the last clean-clone CI run. The int1_gain schematic figures are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
 
 The gain error of the last drawing misses the 0.1 % of our own row. The deck of 458b498 with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. The deck of 5fc741f with the capacitors on BP and BN left out gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only one group of their capacitors changes little: to VSS 0.121 %, to the sampling nodes TAP to TBN 0.119 % (both on 5fc741f), to each other and the other summing nodes 0.112 %, to the OTA outputs and ota1's inner nets 0.155 % (both on 0c847fe). The error therefore comes from the wiring of BP and BN as a whole. The schematic shows how sensitive it is: 10 fF from BN to ground added in the int1_gain deck at ff_hot moves the gain error from 0.027 % to 0.056 %, and 10 fF on both BP and BN leaves it at 0.026 %. What matters is the difference between the two nodes, about 0.003 % a femtofarad, and the drawing does not yet control that difference to a few femtofarads. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
