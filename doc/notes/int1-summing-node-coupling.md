@@ -32,4 +32,13 @@ The last drawing (0c847fe) at every corner, same scratch decks:
 
 The schematic figures of int1_step are those of the last clean-clone CI run. The int1_gain schematic figures are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
 
-The gain error of the last drawing misses the 0.1 % of our own row. The deck of 458b498 with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. The deck of 5fc741f with the capacitors on BP and BN left out gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only one group of their capacitors changes little: to VSS 0.121 %, to the sampling nodes TAP to TBN 0.119 % (both on 5fc741f), to each other and the other summing nodes 0.112 %, to the OTA outputs and ota1's inner nets 0.155 % (both on 0c847fe). The error therefore comes from the wiring of BP and BN as a whole. The schematic shows how sensitive it is: 10 fF from BN to ground added in the int1_gain deck at ff_hot moves the gain error from 0.027 % to 0.056 %, and 10 fF on both BP and BN leaves it at 0.026 %. What matters is the difference between the two nodes, about 0.003 % a femtofarad, and the drawing does not yet control that difference to a few femtofarads. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
+The gain error of the last drawing misses the 0.1 % of our own row. The deck of 458b498 with only the extracted devices and no wiring capacitance gives 0.028 %, so the wiring causes all of the difference. The deck of 5fc741f with the capacitors on BP and BN left out gives 0.013 %, and with those on OIP and OIN left out the gain error stays and only vpos0 returns to zero. Leaving out only one group of their capacitors changes little: to VSS 0.121 %, to the sampling nodes TAP to TBN 0.119 % (both on 5fc741f), to each other and the other summing nodes 0.112 %, to the OTA outputs and ota1's inner nets 0.155 % (both on 0c847fe). The error therefore comes from the wiring of BP and BN as a whole. The schematic shows how sensitive it is: 10 fF from BN to ground added in the int1_gain deck at ff_hot moves the gain error from 0.027 % to 0.056 %, and 10 fF on both BP and BN leaves it at 0.026 %. What matters is the difference between the two nodes, about 0.003 % a femtofarad to a quiet net. A net that swings by the supply while BP or BN floats weighs far more. Leaving out only the couplings of BP and BN to the clocks, VCM, VDD, the inputs, the integrator outputs and the inner nets of the bootstrapped switches brings the gain error of 0c847fe to 0.031 %, and leaving out those to VSS and the sampling nodes together leaves 0.103 %. The largest differences in that group are small:
+
+| Net | To BP | To BN |
+|---|---|---|
+| xbbn X (bootstrapped switch) | 0.07 fF | 0.41 fF |
+| P2 | 0.07 fF | 0.26 fF |
+| V1P | 0.35 fF | 0.93 fF |
+| VCM | 1.76 fF | 0.65 fF |
+
+A quarter of a femtofarad to a node that moves by 3.3 V is 0.8 fC, which is 0.2 mV at v1 and about 0.05 % of these steps, so the summing nodes must keep clear of every clock and bootstrapped node, not only be guarded along their tracks. A mirror-symmetric drawing of the two summing nodes, their switches and the OTA is the next step, and the offset row (TM = 01) must be run on the extracted int1 before the layout is taken as done.
