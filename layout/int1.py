@@ -474,9 +474,12 @@ def main():
     mos = [d for d in devices if d['kind'] != 'cmim']
     boot = [d for d in mos if re.match(r'xb[ab][pn]\.', d['name'])]
     rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot]
-    rows = ota_rows(devices) + [
-        Row('nmos', [d for d in rest + boot if d['kind'] == 'nmos']),
-        Row('pmos', [d for d in rest + boot if d['kind'] == 'pmos'])]
+    # The bootstrapped switches sit below the OTA, away from the summing-node switches,
+    # because their inner nets swing by more than the supply.
+    rows = [Row('nmos', [d for d in boot if d['kind'] == 'nmos']),
+            Row('pmos', [d for d in boot if d['kind'] == 'pmos'])] + ota_rows(devices) + [
+        Row('nmos', [d for d in rest if d['kind'] == 'nmos']),
+        Row('pmos', [d for d in rest if d['kind'] == 'pmos'])]
     for row in rows:
         row.plan()
 
