@@ -12,7 +12,7 @@ We changed the drawing in five steps:
 - Their order there is BP, VGA, VGB, BN, so that each side couples to itself and VGA to VGB (0c847fe).
 - The bootstrapped switches moved to their own rows below the OTA, away from the switches of BP and BN (6a3748a).
 
-Each drawing was extracted with `signoff extract signoff/int1.toml int1`, and the benches ran on scratch copies of their decks that include the extracted int1 in place of `spice/int1.spice` (`signoff sim`, 2026-12-20). Their `.ic` on ota1's CMFB node names it as the flat netlist does (xint1.xota_cmc), because ngspice stops the run on the hierarchical name. The schematic figures of int1_step are those of the last clean-clone CI run, and those of int1_gain are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
+Each drawing was extracted with `signoff extract signoff/int1.toml int1`, and the benches ran on scratch copies of their decks that include the extracted int1 in place of `spice/int1.spice` (`signoff sim`, 2026-12-20). Their `.ic` on ota1's CMFB node names it as the flat netlist does (xint1.xota_cmc), because the hierarchical name does not exist there and signoff voids a run on that ngspice message. The schematic figures of int1_step are those of the last clean-clone CI run, and those of int1_gain are from `signoff sim signoff/clista.toml int1_gain --corner ff_hot` on the same day.
 
 | Figure | Schematic | 276f513 | 458b498 | 5169637 | 5fc741f | 0c847fe | 6a3748a |
 |---|---|---|---|---|---|---|---|
