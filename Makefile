@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 all: views
 	signoff sim signoff/clista.toml conv --corner tt
 
-views: netlists cosim
+views: netlists cosim layout
 
 # XSCHEM LEAVES
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so one is made first
@@ -122,6 +122,7 @@ crossed: netlists
 check: views
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/clista.toml
+	signoff run signoff/int1.toml
 
 clean:
 	rm -rf $(BUILD)
