@@ -123,7 +123,28 @@ Figures that no row bounds:
 | Strobe lead before phase 1 ends (ns) | 10.9 | 5.29 | 9.70 | 6.01 | 7.15 | 8.12 |
 | Booted gate peak (V) | 4.66 | 4.73 | 4.50 | 5.05 | 4.57 | 4.97 |
 
-Two results need follow-up, and each has a note:
+### With the cascode bias servos
+
+Both follow-ups of the OTA gain were mended after this run. Each OTA now holds its NMOS sink drains at VCM/4 with a replica servo and its folding nodes at VDD - VCM/4 with a replica hung from the same current, with longer cascodes and current sources (the notes "ota1 and ota2 gain at the low end of the swing, ff_hot" and "OTA cascode headroom at 3.0 V and 85 C"). The benches that hold the OTAs ran again on the new schematics, 2026-12-20:
+
+- ota1_loop and ota2_loop: `signoff sim benches/crossed.toml ota1_loop ota2_loop --corner` (all six crossings) and `signoff sim signoff/clista.toml ota1_loop ota2_loop --corner tt,ss_cold,ff_hot`, on commit 5f75592.
+- int1_step and int1_gain: `signoff sim benches/crossed.toml int1_step int1_gain --corner` (all six crossings) on commit fcdb1ba, whose circuits are those of 5f75592.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_low | ss_cold_high | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| ota1 gain at the swing ends (dB, row ota1_swing_gain, 80 min) | 86.5 | 86.5 | 83.6 | 84.3 | 86.2 | 82.3 | 86.2 | 85.3 | 85.8 |
+| ota2 gain at the swing ends (dB, row ota2_swing_gain, 80 min) | 85.2 | 85.0 | 82.8 | 83.3 | 84.9 | 81.4 | 84.9 | 83.9 | 84.8 |
+| int1_step_error (%, 0.01 max) | | | | 0.0026 | 0.0003 | 0.0006 | 0.0018 | 0.0003 | 0.0007 |
+| int1_slew (ns, 250 max) | | | | 171.8 | 116.1 | 107.7 | 185.6 | 126.7 | 155.7 |
+| int1_gain_error (%, 0.1 max) | | | | 0.017 | 0.029 | 0.022 | 0.018 | 0.023 | 0.023 |
+
+The worst of every other row of the two loop benches over the three locked corners and the six crossings: ota1_pm 91.6 deg (ff_cold), ota1_cm_pm 82.9 deg (ff_cold), ota2_pm 84.2 deg (ff_cold), ota2_cm_pm 65.4 deg (ff_cold), the hold and reset margins 75.1 deg (ota1_pm_reset, ff_cold), ota1_gain 92.4 dB (ff_hot_low) and ota1_slew 13.3 uA (ss_cold). The locked corners of int1_step and int1_gain are in the CI run.
+
+int1_step first stopped at ff_cold with "timestep too small" in this rerun, 0.7 ns into a rising clock edge of its bench clock, which was then a PWL with single 2 ns edge segments. The bench clock now has a corner every 0.4 ns through each edge, as the converter decks have (the note "Converter transient stops at random"), and the figures above come from that bench.
+
+The other benches (bias_start, lvl, quant_strobe, bootsw) hold no OTA, and their figures above stand.
+
+Before the servos, two results needed follow-up, and each has a note:
 - The OTA gain at the ends of the swing falls to 51.1 dB (ota1) and 49.5 dB (ota2) at ff_hot_low, against 59.2 and 56.4 dB at ff_hot. At 3.0 V and 85 C both output cascodes, the NMOS one on the low output and the PMOS one on the high output, are left with about 0.15 V (the note "OTA cascode headroom at 3.0 V and 85 C").
 - The non-overlap gap is 5.06 ns at ff_cold, 63 ps above its row, where the locked corners give at least 6.9 ns. The gap stages are fastest when cold, and the fast process and the 3.6 V supply add to it (the note "Non-overlap gap at fast and cold").
 
