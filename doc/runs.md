@@ -1,6 +1,6 @@
 # Converter runs
 
-Every run here is of the schematic (no block is drawn yet), one ngspice thread a run, on the 8-core development machine while other runs shared it. tm and conv are command benches of `signoff/clista.toml` and run in CI; conv_edge, conv_cmfb and conv_step are in `benches/long.toml` and run by make target. The settings of the converter runs are the table SOLVER in `clista/converter.py`.
+Every run here is of the schematic, one ngspice thread a run, on the 8-core development machine while other runs shared it. tm and conv are command benches of `signoff/clista.toml` and run in CI; conv_edge, conv_cmfb and conv_step are in `benches/long.toml` and run by make target. The settings of the converter runs are the table SOLVER in `clista/converter.py`. int1 is drawn, but its extracted netlist is not yet in these benches.
 
 ## Whole conversions
 
@@ -40,6 +40,16 @@ From the afternoon of 2026-12-20 the converter decks use the PWL clock with a co
 | conv at tt and ss_cold, tm's two test modes at ss_cold (seed 10), xtrtol 3 (plain ngspice on copies of the decks of the sim above) | 2026-12-20 | as above with xtrtol 3 | six runs side by side: conv at tt ran through with codes 6096 and 2032 (about 4.5 s a cycle); at ss_cold the -0.5 Vref run ran through with 2032, the +0.5 Vref run stopped at 75.517 us with "timestep too small"; TM = 01 ran through with 16320 (4.7 s a cycle), TM = 10 stopped at 181.508 us |
 | conv at tt and ss_cold, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the -0.5 Vref run at ss_cold stopped at 12.518 us with "timestep too small"; stopped by hand after that |
 | tm at tt, chgtol 1e-13 | 2026-12-20 | as above with chgtol 1e-13 | the ranking run of seed 16 stopped at 0.518 us |
+
+## With the cascode bias servos
+
+After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, both sides on de929f2), the converter ran again outside CI with `signoff sim signoff/clista.toml`, at the settings above, with two to six ngspice runs sharing the machine.
+
+| Run | Date | Commit | Result |
+|---|---|---|---|
+| conv at tt | 2026-12-20 | 63ce1e8 (NMOS servo only) | ran through in 33 minutes: codes 6096 and 2032, code error 0 LSB, 142.2 uA from VDD, v1 swings 1.30 Vref |
+| conv at ff_hot | 2026-12-20 | de929f2 | ran through in 29 minutes: codes 6096 and 2032, code error 0 LSB, 188.3 uA from VDD, v1 swings 1.41 Vref |
+| tm at ss_cold | 2026-12-20 | de929f2 | ran through in 50 minutes: seed 10 still has the largest in-situ ota1 offset (-4.20 mV, against -6.66 mV with the earlier OTAs); codes 16320 and 24478, offset 0 uV, gain error -0.025 %; in-situ offsets -4.16 mV (ota1) and -7.89 mV (ota2) |
 
 ## Step size and speed
 
