@@ -84,6 +84,9 @@ def flatten(subckts, name, prefix='', mapping=None):
             devices.append({'name': prefix + element, 'kind': model[-4:], 'd': nets[0], 'g': nets[1],
                             's': nets[2], 'b': nets[3], 'w': value(params['w']), 'l': value(params['l']),
                             'm': int(params.get('m', 1)), 'ng': int(params.get('ng', 1))})
+        elif model == 'rhigh':
+            devices.append({'name': prefix + element, 'kind': 'rhigh', 'a': nets[0], 'b': nets[1],
+                            'w': value(params['w']), 'l': value(params['l'])})
         elif model == 'cap_cmim':
             devices.append({'name': prefix + element, 'kind': 'cmim', 'top': nets[0], 'bottom': nets[1],
                             'w': value(params['w']), 'l': value(params['l'])})
@@ -160,6 +163,9 @@ class Channel:
 
 def fold(device):
     per_unit = max(1, math.ceil(device['w'] / FINGER_MAX - 1e-9)) if device['ng'] == 1 else device['ng']
+    # more fingers until each is on the grid, so that the drawn width is exact
+    while device['ng'] == 1 and abs(device['w'] / per_unit / GRID - round(device['w'] / per_unit / GRID)) > 1e-6:
+        per_unit += 1
     finger = round(device['w'] / per_unit, 3)
     fingers = per_unit * device['m']
     pitch = device['l'] + 0.38
@@ -216,6 +222,9 @@ class Row:
 
 
 def draw_row(drawing, row, y, below, above):
+    if row.kind == 'rhigh':
+        draw_resistors(drawing, row, y, below, above)
+        return
     groups = []
     for item in row.items:
         if item[0] == 'tie':
@@ -271,6 +280,51 @@ def draw_row(drawing, row, y, below, above):
             drawing.box('pSD', x0 - 0.18, y - 0.4, x1 + 0.18, y + row.height + 0.4)
 
 
+# RESISTORS
+# The rhigh bars lie on their side in two lines, the chain of VR in the lower one. The lower
+# line is tapped from the channel below and the upper line from the channel above.
+
+RES_GAP = 2.0     # between bars, end to end and line to line
+RES_LINE = 4
+
+
+class ResistorRow:
+    kind = 'rhigh'
+
+    def __init__(self, devices):
+        self.devices = devices
+        self.items = []    # (device, x, line)
+        self.width = 0.0
+        self.height = 0.0
+
+    def plan(self):
+        for index, device in enumerate(self.devices):
+            line, column = divmod(index, RES_LINE)
+            x = 1.0 + line * RES_GAP + column * (device['l'] + 1.22 + RES_GAP)
+            self.items.append((device, x, line))
+            self.width = max(self.width, x + device['l'] + 1.22 + 1.0)
+        lines = 1 + (len(self.devices) - 1) // RES_LINE if self.devices else 1
+        self.height = lines * 0.9 + (lines - 1) * RES_GAP
+
+
+def draw_resistors(drawing, row, y, below, above):
+    for device, x, line in row.items:
+        cell = drawing.layout.create_cell('rhigh', 'SG13_dev', {
+            'w': '%.3fu' % device['w'], 'l': '%.3fu' % device['l'], 'b': 0})
+        if cell is None:
+            raise SystemExit('no PCell rhigh')
+        # turned a quarter, the bar runs along x from its first terminal
+        bottom = y + line * (0.9 + RES_GAP)
+        trans = pya.DTrans(pya.DTrans.R270, pya.DPoint(x + 0.61, bottom + 0.7))
+        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        pads = sorted((trans * box for box in drawing.shapes_of(cell, 'Metal1')), key=lambda b: b.left)
+        channel = below if line == 0 else above
+        for net, pad in zip((device['a'], device['b']), pads):
+            xc, yc = pad.center().x, pad.center().y
+            drawing.via('Via1', xc, yc, 'Metal1', 'Metal2')
+            channel.add(net, xc, yc)
+
+
 # CAPACITOR ARRAY
 
 def cap_slots(devices):
@@ -296,8 +350,12 @@ def cap_slots(devices):
         for column in range(14):
             slots.setdefault((row, column), dummy)
     # the bootstrap and CMFB capacitors take the row nearest their transistors
+    # and one larger than a slot goes beyond the last column
     extras = [d for d in devices if d['kind'] == 'cmim' and '.' in d['name']]
-    for column, device in enumerate(extras):
+    small = [d for d in extras if d['w'] < UNIT_X - 2.0]
+    for column, device in enumerate(small):
+        slots[(0, column)] = device
+    for column, device in enumerate((d for d in extras if d not in small), 14):
         slots[(0, column)] = device
     return slots
 
@@ -311,10 +369,13 @@ def draw_caps(drawing, slots, y_base, pitch, gaps):
         # bottom plate: an M5 strip down into the gap below
         gaps[row].add(device['bottom'], x + side - 1.5, ('down', y - 0.6))
         # top plate: a TopMetal1 tab onto an M5 island in the gap above
+        # A plate taller than a slot has its tab above the next gap, so its strip goes on
+        # to the gap after that, past the empty column of the row above.
         tx = x + 2.5
+        above = row + (2 if side > 19.0 else 1)
         drawing.box('TopMetal1', tx - 0.82, y + side - 0.4, tx + 0.82, y + side + 1.9)
         drawing.box('TopVia1', tx - 0.21, y + side + 1.06, tx + 0.21, y + side + 1.48)
-        gaps[row + 1].add(device['top'], tx, ('up', y + side + 0.96))
+        gaps[above].add(device['top'], tx, ('up', y + side + 0.96))
 
 
 def draw_cap_strips(drawing, gap):
@@ -438,12 +499,12 @@ def draw_channel(drawing, channel, risers):
 # input pair is interleaved beside its tail. The CMFB switches, and any device added to ota1
 # later, go to the end of their row, and a name that ota1 no longer holds is skipped.
 OTA_CASCODES = ['XMN3', 'XMN1', 'XMC1', 'XMC2', 'XMN2', 'XMN4']
-OTA_INPUT = ['XMB2', 'XMB4', 'XMB5', ('XMI1', 'XMI2'), 'XMT']
-OTA_LOADS = ['XMB0', 'XMB1', 'XMB3', 'XMB6', 'XMC3', 'XMP1', 'XMP2', 'XMC4']
+OTA_INPUT = ['XMB2', ('XMI1', 'XMI2'), 'XMT', 'XMA3', 'XMA1', 'XMA2', 'XMRC', 'XMRS']
+OTA_LOADS = ['XMB0', 'XMB1', 'XMC3', 'XMP1', 'XMP2', 'XMC4', 'XMA4', 'XMA5', 'XMA6', 'XMRP']
 
 
 def ota_rows(devices):
-    ota = {d['name'][5:]: d for d in devices if d['name'].startswith('xota.') and d['kind'] != 'cmim'}
+    ota = {d['name'][5:]: d for d in devices if d['name'].startswith('xota.') and d['kind'] in ('nmos', 'pmos')}
     used = set()
 
     def pick(names):
@@ -462,7 +523,9 @@ def ota_rows(devices):
     for name, device in ota.items():
         if name not in used:
             (loads if device['kind'] == 'pmos' else inputs).append(device)
-    return [Row('nmos', cascodes), Row('nmos', inputs), Row('pmos', loads)]
+    resistors = sorted((d for d in devices if d['name'].startswith('xota.') and d['kind'] == 'rhigh'),
+                       key=lambda d: int(re.sub(r'\D', '', d['name'])))
+    return [Row('nmos', cascodes), Row('nmos', inputs), Row('pmos', loads), ResistorRow(resistors)]
 
 
 # BLOCK
@@ -471,7 +534,7 @@ def main():
     subckts = read_subckts()
     ports = subckts['int1']['ports']
     devices = flatten(subckts, 'int1')
-    mos = [d for d in devices if d['kind'] != 'cmim']
+    mos = [d for d in devices if d['kind'] in ('nmos', 'pmos')]
     boot = [d for d in mos if re.match(r'xb[ab][pn]\.', d['name'])]
     rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot]
     # The bootstrapped switches sit below the OTA, away from the summing-node switches,
