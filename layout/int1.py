@@ -286,6 +286,8 @@ def draw_row(drawing, row, y, below, above):
 
 RES_GAP = 2.0     # between bars, end to end and line to line
 RES_LINE = 4
+RES_HEADS = 1.22  # the PCell's contact heads at both ends
+RES_SIDES = 0.4   # and its implant margins across the bar
 
 
 class ResistorRow:
@@ -300,11 +302,10 @@ class ResistorRow:
     def plan(self):
         for index, device in enumerate(self.devices):
             line, column = divmod(index, RES_LINE)
-            x = 1.0 + line * RES_GAP + column * (device['l'] + 1.22 + RES_GAP)
+            x = 1.0 + line * RES_GAP + column * (device['l'] + RES_HEADS + RES_GAP)
             self.items.append((device, x, line))
-            self.width = max(self.width, x + device['l'] + 1.22 + 1.0)
-        lines = 1 + (len(self.devices) - 1) // RES_LINE if self.devices else 1
-        self.height = lines * 0.9 + (lines - 1) * RES_GAP
+            self.width = max(self.width, x + device['l'] + RES_HEADS + 1.0)
+            self.height = (line + 1) * (device['w'] + RES_SIDES) + line * RES_GAP
 
 
 def draw_resistors(drawing, row, y, below, above):
@@ -314,8 +315,9 @@ def draw_resistors(drawing, row, y, below, above):
         if cell is None:
             raise SystemExit('no PCell rhigh')
         # turned a quarter, the bar runs along x from its first terminal
-        bottom = y + line * (0.9 + RES_GAP)
-        trans = pya.DTrans(pya.DTrans.R270, pya.DPoint(x + 0.61, bottom + 0.7))
+        bottom = y + line * (device['w'] + RES_SIDES + RES_GAP)
+        turned = cell.dbbox().transformed(pya.DTrans(pya.DTrans.R270))
+        trans = pya.DTrans(pya.DTrans.R270, pya.DPoint(x - turned.left, bottom - turned.bottom))
         drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         pads = sorted((trans * box for box in drawing.shapes_of(cell, 'Metal1')), key=lambda b: b.left)
         channel = below if line == 0 else above
@@ -368,9 +370,8 @@ def draw_caps(drawing, slots, y_base, pitch, gaps):
         side = device['w']
         # bottom plate: an M5 strip down into the gap below
         gaps[row].add(device['bottom'], x + side - 1.5, ('down', y - 0.6))
-        # top plate: a TopMetal1 tab onto an M5 island in the gap above
-        # A plate taller than a slot has its tab above the next gap, so its strip goes on
-        # to the gap after that, past the empty column of the row above.
+        # Top plate: a TopMetal1 tab onto an M5 island in the gap above. A plate taller than a
+        # slot has its tab beyond the next gap, so its strip goes on to the one after.
         tx = x + 2.5
         above = row + (2 if side > 19.0 else 1)
         drawing.box('TopMetal1', tx - 0.82, y + side - 0.4, tx + 0.82, y + side + 1.9)
