@@ -31,25 +31,25 @@ The sampling and feedback array, the switch rows and the routing rules are uncha
 
 `signoff run signoff/int1.toml` (2026-12-20) gives zero DRC errors, an LVS match of 201 devices, and the planted fault (a sampling unit of half B moved into the second slot of half A) caught by LVS on the areas of xcap1 and xcbp1. The block is 667 um by 299 um, and its width is set by the cascode and PMOS load rows.
 
-The benches below ran on scratch copies of their decks that include `build/extracted/int1.spice` (from `signoff extract signoff/int1.toml int1`) in place of `spice/int1.spice`, with the `.ic` on the CMFB node named xint1.xota_cmc (`signoff sim`, 2026-12-20, extracted layout). The earlier figures are those of the drawing at 6a3748a with the earlier ota1, from the note on clock coupling into the summing nodes.
+The benches below ran on scratch copies of their decks that include `build/extracted/int1.spice` (from `signoff extract signoff/int1.toml int1`) in place of `spice/int1.spice`, with the `.ic` on the CMFB node named xint1.xota_cmc (`signoff sim`, 2026-12-20, extracted layout). The earlier figures are those of the drawing at 6a3748a with the earlier ota1, from the note on clock coupling into the summing nodes. The schematic column is the current ota1 in the unchanged decks (`signoff sim signoff/clista.toml BENCH --corner CORNER`, 2026-12-20, schematic).
 
-| Figure | Limit | Corner | 6a3748a | This drawing |
-|---|---|---|---|---|
-| int1_gain gain_error_pct | 0.1 % | tt | 0.032 | 0.060 |
-| | | ss_cold | 0.071 | 0.090 |
-| | | ff_hot | 0.029 | 0.075 |
-| int1_step step_error_pct | 0.01 % | tt | 0.0025 | 0.0056 |
-| | | ss_cold | 0.0072 | 0.0147 |
-| | | ff_hot | 0.0027 | 0.0098 |
-| int1_step slew_ns | 250 ns | tt | 156 | 166 |
-| | | ss_cold | 217 | 232 |
-| | | ff_hot | 115 | 124 |
+| Figure | Limit | Corner | 6a3748a, extracted | Schematic | This drawing, extracted |
+|---|---|---|---|---|---|
+| int1_gain gain_error_pct | 0.1 % | tt | 0.032 | 0.021 | 0.060 |
+| | | ss_cold | 0.071 | 0.019 | 0.090 |
+| | | ff_hot | 0.029 | 0.026 | 0.075 |
+| int1_step step_error_pct | 0.01 % | tt | 0.0025 | 0.0010 | 0.0056 |
+| | | ss_cold | 0.0072 | 0.0015 | 0.0147 |
+| | | ff_hot | 0.0027 | 0.0007 | 0.0098 |
+| int1_step slew_ns | 250 ns | tt | 156 | 140 | 166 |
+| | | ss_cold | 217 | 198 | 232 |
+| | | ff_hot | 115 | 102 | 124 |
 
 The step error at ss_cold misses its limit, and the one at ff_hot meets it by 2 %. The gain error meets its limit at every corner, with 10 % left at ss_cold.
 
 ## Open: step error of the extracted int1 at ss_cold
 
-The schematic with the same ota1 gives a step error of 0.0015 % and a slew time of 198 ns at ss_cold (`signoff sim signoff/clista.toml int1_step --corner ss_cold`, 2026-12-20, schematic), so the error comes from the drawing. In the extracted int1 the step taken in the 5 us phase 2 is about 0.18 mV larger than the one taken in the normal phase, and v1 after reset sits about 0.4 mV from zero against 6 uV in the schematic. The error is therefore a slow component of the step, not slewing.
+The schematic gives a step error of 0.0015 % at ss_cold, so the error comes from the drawing. In the extracted int1 the step taken in the 5 us phase 2 is about 0.18 mV larger than the one taken in the normal phase, and v1 after reset sits about 0.4 mV from zero against 6 uV in the schematic. The error is therefore a slow component of the step, not slewing.
 
 The long rows add wiring to ota1's inner nets. The outputs carry about 280 fF each, XP and XN about 200 fF, CMC 307 fF, and the cascode bias BNC and BPC 400 fF and 230 fF, of which up to 51 fF couples to one output only. We tried two drawings at ss_cold on the same scratch decks, neither of which is kept:
 
@@ -59,4 +59,4 @@ The long rows add wiring to ota1's inner nets. The outputs carry about 280 fF ea
 | OTA fingers up to 8 um, rows about half as long | 0.021 | 0.0212 | 224 |
 | The same, with BNC, BPC, GA and VR guarded like the summing nodes | 0.020 | 0.0246 | 225 |
 
-The wider fingers halved the wiring on the OTA nets and cut the gain error to about a quarter, and the guards cut the coupling of BNC and BPC to the outputs from 37 fF and 51 fF to 9 fF and 5 fF. The step error grew in both, so neither wiring load nor that coupling explains it, and its cause is still open. The tt and ff_hot corners were not run on these two drawings.
+The wider fingers halved the wiring on the OTA nets and cut the gain error to about a quarter, close to the schematic figure, and the guards cut the coupling of BNC and BPC to the outputs from 37 fF and 51 fF to 9 fF and 5 fF. The step error grew in both, so neither wiring load nor that coupling explains it, and its cause is still open. The tt and ff_hot corners were not run on these two drawings.
