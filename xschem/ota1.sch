@@ -244,6 +244,7 @@ C {lab_pin.sym} 20 1790 0 1 {name=l161 lab=TA}
 C {lab_pin.sym} 20 1760 0 1 {name=l162 lab=VSS}
 T {servo pair, holds VR at VCM} -20 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1760 0 0 {name=MA2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as MA1} 180 1810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1730 0 1 {name=l163 lab=GA}
 C {lab_pin.sym} 180 1760 0 0 {name=l164 lab=VCM}
 C {lab_pin.sym} 220 1790 0 1 {name=l165 lab=TA}
@@ -275,12 +276,15 @@ C {lab_pin.sym} 0 1950 0 1 {name=l181 lab=VR}
 C {lab_pin.sym} 0 2010 0 1 {name=l182 lab=VR1}
 T {375 kohm units, the ratio sets FR} -20 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 1980 0 0 {name=R2 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {as R1} 180 2030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1950 0 1 {name=l183 lab=VR1}
 C {lab_pin.sym} 200 2010 0 1 {name=l184 lab=VR2}
 C {sg13g2_pr/rhigh.sym} 400 1980 0 0 {name=R3 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {as R1} 380 2030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1950 0 1 {name=l185 lab=VR2}
 C {lab_pin.sym} 400 2010 0 1 {name=l186 lab=VR3}
 C {sg13g2_pr/rhigh.sym} 600 1980 0 0 {name=R4 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {as R1} 580 2030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1950 0 1 {name=l187 lab=VR3}
 C {lab_pin.sym} 600 2010 0 1 {name=l188 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 800 1980 0 0 {name=R5 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
