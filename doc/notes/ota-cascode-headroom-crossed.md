@@ -83,9 +83,9 @@ Every other row of ota1_loop, ota2_loop, int1_step and int1_gain is met at the l
 | ota2 pm_hold_deg | 45 deg min | 82.4 (ff_hot) | 82.4 (ff_cold) |
 | ota2 cm_pm_hold_deg | 45 deg min | 79.6 (ss_cold) | 77.8 (ff_cold) |
 | ota2 pm_reset_deg | 45 deg min | 78.5 (ff_hot) | 78.6 (ff_hot_low) |
-| int1_step step_error_pct | 0.01 % max | 0.0015 (ss_cold) | not run |
-| int1_step slew_ns | 250 ns max | 198 (ss_cold) | not run |
-| int1_gain gain_error_pct | 0.1 % max | 0.026 (ff_hot) | not run |
+| int1_step step_error_pct | 0.01 % max | 0.0015 (ss_cold) | 0.0026 (ss_hot) |
+| int1_step slew_ns | 250 ns max | 198 (ss_cold) | 185.6 (ss_cold_high) |
+| int1_gain gain_error_pct | 0.1 % max | 0.026 (ff_hot) | 0.029 (ff_cold) |
 
 Against the figures before the change, the phase margins in hold and reset fell from 88 to 90 deg to 75 deg (ota1) and 78 deg (ota2), for the reason above. The ss_cold slew current of ota1 fell from 13.9 to 13.3 uA. The gain at the common mode rose from 90.0 to 92.4 dB (ota1) and from 88.8 to 91.0 dB (ota2), worst of all corners. The supply current at tt is 99.0 uA for the ota1 bench and 42.3 uA for the ota2 bench, against 99.3 and 42.1 uA. MRS draws the servo current (about 0.93 uA at tt) in place of MB5, which drew 1.25 uA in ota1 and 0.625 uA in ota2.
 
@@ -102,8 +102,8 @@ BPC now waits for BNC, which waits for the servo. We ran bias, ota1 and ota2 in 
 
 Every node settled. In ota1 at ss_cold, BN reached its final value about 1.5 us later than before, because MP1 and MP2 now put a larger gate load on IB. BNC then charges the gates of the 90u/6u NMOS cascodes with the servo current before MRS can pull BPC down. The old circuit in the same deck settled FR in 3.75 us at ss_cold, and the new one in 7.7 us.
 
-## Not yet run
+## Not yet run, or run later
 
 - The mismatch run at the swing operating point was not repeated with the new branch.
-- int1_step and int1_gain were run at the locked corners only.
+- int1_step and int1_gain at the crossings came later, from `signoff sim benches/crossed.toml int1_step int1_gain` at all six crossings on commit fcdb1ba (schematic, 2026-12-20, the same circuits), with int1_step's bench clock given a corner every 0.4 ns through each edge. Their figures are in the crossings column above and in the crossed corners section of doc/runs.md.
 - conv_edge at ff_hot_low, where the first integrator swings furthest, was not run.
