@@ -24,6 +24,7 @@ The symmetric code error of the ff_hot run is the gain error that quant's taps c
 | 1a85c12 | 2026-12-20 | exit 0, SIGNOFF OPEN; tm stopped in its ranking at every corner and conv at ss_cold (pulse clock, xtrtol 7) | 64 minutes | 324 |
 | ac1b690 | 2026-12-20 | exit 0, SIGNOFF OPEN; tm and conv ran through at every corner (PWL clock, trtol 1, reltol 1e-3): offset 0 uV, gain error 0.037 %, code error 0 LSB | 70 minutes | 502 |
 | d313816 | 2026-12-20 | exit 0, SIGNOFF OPEN for signoff/clista.toml and signoff/int1.toml; OTAs with their cascode bias servos, two mismatch rows of 20 samples, int1 drawn (DRC clean, LVS matched): offset 0 uV, gain error 0.037 %, code error 0 LSB, 142.2 uA at tt | 68 minutes | 487 |
+| d5bdc26 | 2026-12-20 | exit 0, SIGNOFF OPEN for both configurations; the same circuits as d313816 (reason texts added in the OTA schematics) and the same converter codes | 73 minutes | 526 |
 
 ## With the bench fix (PWL clock, trtol 1)
 
