@@ -31,7 +31,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 # which are estimates for schematic runs and which the drawn wiring replaces.
 INT1_LEAVES := $(addprefix $(BUILD)/netlist/,ota1.spice chopper.spice bootsw.spice hvnand2.spice hvinv.spice)
 
-layout: $(BUILD)/gds/int1.gds $(BUILD)/lvs/int1.spice
+layout: $(BUILD)/gds/int1.gds $(BUILD)/lvs/int1.spice $(BUILD)/lean/int1.spice
 
 $(BUILD)/gds/int1.gds: layout/int1.py spice/int1.spice $(INT1_LEAVES)
 	$${PYTHON_EXE:-python3} layout/int1.py
@@ -39,6 +39,15 @@ $(BUILD)/gds/int1.gds: layout/int1.py spice/int1.spice $(INT1_LEAVES)
 $(BUILD)/lvs/int1.spice: spice/int1.spice $(INT1_LEAVES)
 	@mkdir -p $(@D)
 	cat $^ | grep -iv ' cparasitic ' > $@
+
+# Magic's own extraction, capacitance only, and the lean netlist that the benches
+# simulate: MOS fingers merged, dummy units dropped, small couplings lumped to ground
+$(BUILD)/magic/int1.spice: $(BUILD)/gds/int1.gds $(BUILD)/lvs/int1.spice
+	signoff extract signoff/int1.toml int1 -D lean= --out $(BUILD)/magic/log --to $(@D)
+
+$(BUILD)/lean/int1.spice: layout/lean.py $(BUILD)/magic/int1.spice
+	@mkdir -p $(@D)
+	$(PYTHON) layout/lean.py $(BUILD)/magic/int1.spice $@
 
 # CONTROLLER
 # vlnggen exits 0 when Verilator fails and names its library after the last

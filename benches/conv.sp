@@ -3,11 +3,11 @@ converter at @vin V, N = @n
 
 .include @header
 .include @netlist
-.include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc
 .include $ROOT/benches/converter.inc
+.ic v(xdut.xint1.@int1_cmc)=@cmfb_start
 
 .param vin1=@vin vin2=@vin tm1a=0 tm0a=0 tm1b=0 tm0b=0 osr1=@osr1 osr0=@osr0
 .param tstep=1 trelease=250n cmfb_offset=@cmfb_offset

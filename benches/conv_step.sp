@@ -4,7 +4,6 @@ converter timing run: 32 cycles with the loop closed, no controller
 * decision and the integrator outputs at the strobe are printed, so two runs with different
 * maximum steps can be compared.
 
-.include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 
@@ -44,7 +43,11 @@ xdut vdd 0 vddd vinp vinn vrefp vrefn clk rsti chop1 chop2 selz selr yd clista
 .nodeset v(xdut.p1d)=0 v(xdut.p2d)={vdd}
 * bias starts in its live state
 .nodeset v(xdut.xbias.nb)=0.75 v(xdut.xbias.pb)=2.4
-.ic v(xdut.xint1.xota.cmc)=0.75 v(xdut.xint2.xota.cmc)=0.75
+* int1's node is xota_cmc in its extraction and xota.cmc in the schematic (--schematic); ngspice skips the absent
+* one, which must stand alone on its line to parse
+.ic v(xdut.xint1.xota_cmc)=0.75
+.ic v(xdut.xint1.xota.cmc)=0.75
+.ic v(xdut.xint2.xota.cmc)=0.75
 .ic v(xdut.xquant.op)=0 v(xdut.xquant.on)={vdd} v(xdut.y)=0 v(xdut.yb)={vdd}
 .ic v(xdut.rst)={vdd} v(xdut.ch1)=0 v(xdut.ch2)=0 v(xdut.sz)=0 v(xdut.sr)=0
 

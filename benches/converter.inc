@@ -49,7 +49,8 @@ xctrl 0 clk rstn en tm1 tm0 osr1 osr0 yd
 * holds them at these values and releases them when the transient starts. The
 * comparator strobes at t = 0, so its latch gets a defined side, and so do the
 * control latches, which are closed at t = 0 and hold the controller's reset state.
-.ic v(xdut.xint1.xota.cmc)={0.75+cmfb_offset} v(xdut.xint2.xota.cmc)={0.75+cmfb_offset}
+* int1's node, flat in its extraction, is set by the deck that includes this file
+.ic v(xdut.xint2.xota.cmc)={0.75+cmfb_offset}
 .ic v(xdut.xquant.op)=0 v(xdut.xquant.on)={vdd} v(xdut.y)=0 v(xdut.yb)={vdd}
 .ic v(xdut.rst)={vdd} v(xdut.ch1)=0 v(xdut.ch2)=0 v(xdut.sz)=0 v(xdut.sr)=0
 

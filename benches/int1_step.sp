@@ -3,7 +3,6 @@ int1 phase-2 step: slew time and the error left at the end of phase 2
 * reset: once in a normal 490 ns phase 2 and once in a phase 2 stretched to 5 us.
 * The difference between the two is the error that slewing and settling leave.
 
-.include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 
 * SUPPLIES AND REFERENCE
@@ -87,7 +86,11 @@ xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1d p1db p2 p2b stb yq yqb quan
 * The CMFB control nodes connect only to capacitors and gates, so the operating point
 * holds them at these values and releases them when the transient starts. The
 * comparator strobes at t = 0, so its latch gets a defined side.
-.ic v(xint1.xota.cmc)=0.75 v(xint2.xota.cmc)=0.75
+* int1's node is xota_cmc in its extraction and xota.cmc in the schematic (--schematic); ngspice skips the absent
+* one, which must stand alone on its line to parse
+.ic v(xint1.xota_cmc)=0.75
+.ic v(xint1.xota.cmc)=0.75
+.ic v(xint2.xota.cmc)=0.75
 .ic v(xquant.op)=0 v(xquant.on)={vdd} v(yq)=0 v(yqb)={vdd}
 
 * Stack nodes between two off transistors float at -40 C, where the device models add

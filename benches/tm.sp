@@ -4,11 +4,11 @@ test mode TM=@tm1@tm0 from power-up, N = @n
 
 .include @header
 .include @netlist
-.include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc
 .include $ROOT/benches/converter.inc
+.ic v(xdut.xint1.@int1_cmc)=@cmfb_start
 
 .param vin1=0.9 vin2=0.9 tm1a=@tm1 tm0a=@tm0 tm1b=@tm1 tm0b=@tm0 osr1=@osr1 osr0=@osr0
 .param tstep=1 trelease=250n cmfb_offset=0

@@ -5,11 +5,11 @@ converter held in reset, for the offset of each mismatch seed
 
 .include @header
 .include @netlist
-.include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc
 .include $ROOT/benches/converter.inc
+.ic v(xdut.xint1.@int1_cmc)=@cmfb_start
 
 .param vin1=0.9 vin2=0.9 tm1a=0 tm0a=1 tm1b=0 tm0b=1 osr1=0 osr0=1
 .param tstep=1 trelease=1 cmfb_offset=0

@@ -141,8 +141,23 @@ def readout(results, vddd):
     return "\n".join(lines)
 
 
+def cmfb_node(netlist):
+    """int1's CMFB storage node: flat in its extraction, inside xota in its schematic."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+int1\s", text):
+        raise CodeError(f"{netlist} holds no int1")
+    return "xota_cmc" if re.search(r"(?i)\sxota_cmc\s", text) else "xota.cmc"
+
+
 def common_fields(header, netlist, stop, nodes=(), solver=SOLVER):
-    return {"header": header, "netlist": netlist, "options": f".option {solver['options']}", "transient": transient(stop, nodes, solver)}
+    return {
+        "header": header,
+        "netlist": netlist,
+        "options": f".option {solver['options']}",
+        "transient": transient(stop, nodes, solver),
+        "int1_cmc": cmfb_node(netlist),
+        "cmfb_start": "0.75",
+    }
 
 
 def osr_fields(n):
@@ -300,6 +315,7 @@ def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offset=0.0, name="conv"):
         fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
             "vin": f"{value:g}",
             "cmfb_offset": f"{cmfb_offset:g}",
+            "cmfb_start": f"{0.75 + cmfb_offset:g}",
             "readout": readout(1, vddd),
             "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
             "tdone": seconds(first * PERIOD),

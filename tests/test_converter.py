@@ -86,8 +86,32 @@ def test_inline_reads_project_files(tmp_path):
     assert text.index("d_cosim") < text.index("r1 a b 1k") < text.index(".end")
 
 
-def fields(template):
-    base = converter.common_fields("/run/header.spice", "/run/cells.spice", 330e-6, converter.READOUT_NODES)
+FLAT = ".subckt int1 VDD VSS\nX0 xota_cmc P2 xota_snb VSS sg13_hv_nmos w=0.5u l=0.45u\n.ends int1\n"
+NESTED = ".subckt int1 VDD VSS\nxota VDD VSS OIP OIN OOP OON VCM IB P1 P1B P2 P2B ota1\n.ends int1\n"
+
+
+@pytest.fixture
+def cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT)
+    return path
+
+
+def test_cmfb_node(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT)
+    assert converter.cmfb_node(path) == "xota_cmc"
+    path.write_text(NESTED)
+    assert converter.cmfb_node(path) == "xota.cmc"
+    path.write_text(FLAT.replace("int1", "int2"))
+    with pytest.raises(CodeError):
+        converter.cmfb_node(path)
+    with pytest.raises(OSError):
+        converter.cmfb_node(tmp_path / "absent.spice")
+
+
+def fields(template, netlist):
+    base = converter.common_fields("/run/header.spice", netlist, 330e-6, converter.READOUT_NODES)
     extra = {
         "tm_rank": {"tmeasure": "2.45u"},
         "tm": converter.osr_fields(256) | {"tm1": 0, "tm0": 1, "readout": converter.readout(1, 1.2), "treset": "66.45u", "tfirst": "69.45u"},
@@ -98,10 +122,11 @@ def fields(template):
 
 
 @pytest.mark.parametrize("template", ["tm_rank", "tm", "conv"])
-def test_templates_fill(template):
-    text = converter.deck(template, fields(template))
+def test_templates_fill(template, cells):
+    text = converter.deck(template, fields(template, cells))
     assert "@" not in text and "$ROOT" not in text
-    assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
+    assert f".include /run/header.spice\n.include {cells}\n" in text
+    assert ".ic v(xdut.xint1.xota_cmc)=0.75\n" in text
     assert text.count("xdut vdd 0 vddd") == 1 and text.count("xctrl 0 clk") == 1
     step = converter.SOLVER["tmax"]
     assert re.search(rf"(?m)^tran {step} 330u 0 {step}$", text)
@@ -111,11 +136,11 @@ def test_templates_fill(template):
     assert text.rstrip().endswith(".end")
 
 
-def test_rank_and_tm_decks_share_the_netlist():
+def test_rank_and_tm_decks_share_the_netlist(cells):
     def netlist(text):
         return [line for line in text.split(".control")[0].splitlines()[1:] if line and line[0].lower() in "xcmr"]
 
-    assert netlist(converter.deck("tm_rank", fields("tm_rank"))) == netlist(converter.deck("tm", fields("tm")))
+    assert netlist(converter.deck("tm_rank", fields("tm_rank", cells))) == netlist(converter.deck("tm", fields("tm", cells)))
 
 
 def test_osr_fields():
@@ -213,7 +238,7 @@ def patch_simulate(monkeypatch, simulate):
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text(header())
-    (tmp_path / "cells.spice").write_text(".subckt ota1 a b\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt ota1 a b\n.ends\n" + FLAT)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
