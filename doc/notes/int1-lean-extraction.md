@@ -19,7 +19,7 @@ At the drawing of commit 27403b1 (extracted layout):
 | cap_cmim instances | 65 | 33 |
 | Capacitors | 1707 | 1205 (109 to ground, 1096 couplings) |
 
-LVS matches the lean netlist against the schematic (`signoff run signoff/int1.toml --only lvs,pex`: 201 devices and 32 ports, 5035 fF of wiring against Magic's 4905 fF, the difference being couplings counted on both nets once lumped).
+LVS matches the lean netlist against the schematic (`signoff run signoff/int1.toml --only lvs,pex`: 201 devices and 32 ports, 4977 fF of wiring against Magic's 4905 fF, the difference being couplings counted on both of their nets once lumped).
 
 The first version compared net names with their case, kept no coupling onto the inner nets, and moved int1_gain at tt from 0.060 % (Magic's netlist) to 0.020 %. With the case ignored the two agree: 0.0605 % on the lean netlist against 0.0601 % on Magic's (`signoff sim ... int1_gain --corner tt`, extracted layout of 27403b1, 2026-12-21).
 
