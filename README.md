@@ -31,7 +31,7 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-int1 is drawn (`layout/int1.py`, DRC clean and LVS matched in `signoff/int1.toml`), but every bench below still simulates the schematic int1, so every figure is from the schematic. CI means the run of `make check` (`signoff run signoff/clista.toml` and `signoff run signoff/int1.toml`) on a clean clone of commit d313816 on 2026-12-20 at tt, ss_cold and ff_hot: exit 0, SIGNOFF OPEN for both configurations, 68 minutes wall and 487 core-minutes on 8 cores. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
+int1 is drawn (`layout/int1.py`, DRC clean and LVS matched in `signoff/int1.toml`), but every bench below except int1_loop still simulates the schematic int1, so every other figure is from the schematic. int1_loop simulates the extracted int1 (`signoff sim signoff/int1.toml int1_loop` at each corner on 2026-12-21, outside CI). CI means the run of `make check` (`signoff run signoff/clista.toml` and `signoff run signoff/int1.toml`) on a clean clone of commit d313816 on 2026-12-20 at tt, ss_cold and ff_hot: exit 0, SIGNOFF OPEN for both configurations, 68 minutes wall and 487 core-minutes on 8 cores. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
@@ -47,7 +47,8 @@ int1 is drawn (`layout/int1.py`, DRC clean and LVS matched in `signoff/int1.toml
 | Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | CI | met |
 | Controller reset test (logic_reset) | 0 unknown outputs | 0 | CI | met |
 | int1 layout: DRC, LVS and the planted layout fault (signoff/int1.toml) | 0 errors, a match | DRC clean, LVS matched (201 devices, 667 x 299 um), fault caught by LVS | CI | met |
-| ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | bench int1_loop not written | | pending |
+| ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | 88.6 deg (ff_hot, extracted int1; unity gain at 5.8 MHz against 9.0 MHz in ota1_loop) | signoff sim | met |
+| ota1 CM loop phase margin inside the drawn int1 (own) | 50 deg min | 88.5 deg (ff_hot, extracted int1) | signoff sim | met |
 | Offset spread, noise, agreement (model rows) | | model not built | | pending |
 | Controller bench against the model, flow and slack | | not built | | pending |
 | ota1 and ota2 phase margin in hold and reset (own) | 45 deg min | 75.4 deg (ota1 reset, ff_hot) | CI | met |
