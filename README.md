@@ -103,7 +103,7 @@ conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edg
 | `spice/` | int1, int2 and the top level clista, hand-written above the leaves, and the controller's cosimulation subcircuit |
 | `rtl/` | The controller |
 | `benches/` | ngspice decks, one bench a file, the cosimulation wrapper and the long-run configuration |
-| `clista/` | Python package: code to volts, the production screen, the converter benches' figures |
+| `clista/` | Python package: code to volts, the production screen, the converter benches' figures, the int1_loop bench on the extracted int1 |
 | `layout/` | The KLayout script that draws int1 from IHP's PCells |
 | `signoff/` | `clista.toml` and `int1.toml`, the copies of the locked limits, and `pending` |
 | `doc/` | Design review table, design-failure notes, run records, the layout plot |
