@@ -2,7 +2,6 @@ int1 floating plates: lowest voltage of the Cs1 plates in the gaps between phase
 * Inputs of +-0.6 Vref (u), with steps of y = +1 and y = -1 from reset. After delayed phase 1
 * opens the bootstrapped switches, each Cs1 pair floats until phase 2 closes its switches.
 
-.include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 
 .param u=-0.6
@@ -68,7 +67,11 @@ xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1d p1db p2 p2b stb yq yqb quan
 * The CMFB control nodes connect only to capacitors and gates, so the operating point
 * holds them at these values and releases them when the transient starts. The
 * comparator strobes at t = 0, so its latch gets a defined side.
-.ic v(xint1.xota.cmc)=0.75 v(xint2.xota.cmc)=0.75
+* int1's node is xota_cmc in its extraction and xota.cmc in the schematic (--schematic); ngspice skips the absent
+* one, which must stand alone on its line to parse
+.ic v(xint1.xota_cmc)=0.75
+.ic v(xint1.xota.cmc)=0.75
+.ic v(xint2.xota.cmc)=0.75
 .ic v(xquant.op)=0 v(xquant.on)={vdd} v(yq)=0 v(yqb)={vdd}
 
 * Stack nodes between two off transistors float at -40 C, where the device models add
