@@ -4,300 +4,464 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=CK}
-C {opin.sym} -400 -310 0 0 {name=p4 lab=P1}
-C {opin.sym} -400 -280 0 0 {name=p5 lab=P1B}
-C {opin.sym} -400 -250 0 0 {name=p6 lab=P1D}
-C {opin.sym} -400 -220 0 0 {name=p7 lab=P1DB}
-C {opin.sym} -400 -190 0 0 {name=p8 lab=P2}
-C {opin.sym} -400 -160 0 0 {name=p9 lab=P2B}
-C {opin.sym} -400 -130 0 0 {name=p10 lab=P2D}
-C {opin.sym} -400 -100 0 0 {name=p11 lab=P2DB}
-C {opin.sym} -400 -70 0 0 {name=p12 lab=STB}
-T {STROBE} 0 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSP l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=STB}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {rises at the falling clock edge, about 50 fF of comparator gates in 0.3 ns} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=MSN l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=STB}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=CK}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {2.5 times narrower than MSP for equal edges} 360 40 0 0 0.2 0.2 {}
-T {PHASE 1 REQUEST} 640 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=MQ1PA l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=CK}
-C {lab_pin.sym} 660 30 0 1 {name=l11 lab=REQ1B}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VDD}
-T {low while CK and P2DB are high, drives one gap stage of about 30 fF} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MQ1PB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=P2DB}
-C {lab_pin.sym} 980 30 0 1 {name=l15 lab=REQ1B}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {as MQ1PA} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=MQ1NA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=REQ1B}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=CK}
-C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=req1_mid}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
-T {two in series, so as wide as the PMOS} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MQ1NB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=req1_mid}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=P2DB}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
-T {as MQ1NA} 1640 40 0 0 0.2 0.2 {}
-T {PHASE 2 REQUEST} 0 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MQ2PA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=CK}
-C {lab_pin.sym} 20 290 0 1 {name=l27 lab=req2_mid}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VDD}
-T {high while CK and P1D are low, two in series at twice the NAND width} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=MQ2PB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l29 lab=req2_mid}
-C {lab_pin.sym} 300 260 0 0 {name=l30 lab=P1D}
-C {lab_pin.sym} 340 290 0 1 {name=l31 lab=REQ2}
-C {lab_pin.sym} 340 260 0 1 {name=l32 lab=VDD}
-T {as MQ2PA} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=MQ2NA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l33 lab=REQ2}
-C {lab_pin.sym} 620 260 0 0 {name=l34 lab=CK}
-C {lab_pin.sym} 660 290 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 660 260 0 1 {name=l36 lab=VSS}
-T {starts the end of phase 2 at the rising edge, one gap stage in 0.4 ns} 680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=MQ2NB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l37 lab=REQ2}
-C {lab_pin.sym} 940 260 0 0 {name=l38 lab=P1D}
-C {lab_pin.sym} 980 290 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 980 260 0 1 {name=l40 lab=VSS}
-T {as MQ2NA} 1000 300 0 0 0.2 0.2 {}
-T {PHASE 1 GAP AND STROBE LEAD} 1280 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 260 0 0 {name=MG1AP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=REQ1B}
-C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=GAP1A}
-C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=VDD}
-T {4 um channels loaded by the next gate give about 2.5 ns a stage with edges of 2 to 5 ns. Three stages keep every gap above 6.9 ns at every corner without a capacitor.} 1320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=MG1AN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=GAP1A}
-C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=REQ1B}
-C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=VSS}
-T {as MG1AP, narrowest device} 1640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MG1BP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=GAP1A}
-C {lab_pin.sym} 20 550 0 1 {name=l51 lab=GAP1B}
-C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDD}
-T {as MG1AP} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 520 0 0 {name=MG1BN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 1 {name=l53 lab=GAP1B}
-C {lab_pin.sym} 300 520 0 0 {name=l54 lab=GAP1A}
-C {lab_pin.sym} 340 550 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 340 520 0 1 {name=l56 lab=VSS}
-T {as MG1AN} 360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 520 0 0 {name=MG1CP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 490 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 620 520 0 0 {name=l58 lab=GAP1B}
-C {lab_pin.sym} 660 550 0 1 {name=l59 lab=GAP1C}
-C {lab_pin.sym} 660 520 0 1 {name=l60 lab=VDD}
-T {as MG1AP, and its light load sharpens the edge to about 2 ns} 680 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 520 0 0 {name=MG1CN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l61 lab=GAP1C}
-C {lab_pin.sym} 940 520 0 0 {name=l62 lab=GAP1B}
-C {lab_pin.sym} 980 550 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 980 520 0 1 {name=l64 lab=VSS}
-T {as MG1AN} 1000 560 0 0 0.2 0.2 {}
-T {PHASE 1 DRIVERS} 1280 440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=MF1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 1260 520 0 0 {name=l66 lab=GAP1C}
-C {lab_pin.sym} 1300 550 0 1 {name=l67 lab=PRE1}
-C {lab_pin.sym} 1300 520 0 1 {name=l68 lab=VDD}
-T {squares the gap edge, one driver gate (45 fF) in 0.6 ns} 1320 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MF1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l69 lab=PRE1}
-C {lab_pin.sym} 1580 520 0 0 {name=l70 lab=GAP1C}
-C {lab_pin.sym} 1620 550 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1620 520 0 1 {name=l72 lab=VSS}
-T {half the PMOS width} 1640 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MP1P l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=PRE1}
-C {lab_pin.sym} 20 810 0 1 {name=l75 lab=P1}
-C {lab_pin.sym} 20 780 0 1 {name=l76 lab=VDD}
-T {0.5 pF of switch gates in under 1 ns} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 780 0 0 {name=MP1N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 1 {name=l77 lab=P1}
-C {lab_pin.sym} 300 780 0 0 {name=l78 lab=PRE1}
-C {lab_pin.sym} 340 810 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 340 780 0 1 {name=l80 lab=VSS}
-T {2.5 times narrower than MP1P for equal edges} 360 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 780 0 0 {name=MP1BP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 750 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 620 780 0 0 {name=l82 lab=P1}
-C {lab_pin.sym} 660 810 0 1 {name=l83 lab=P1B}
-C {lab_pin.sym} 660 780 0 1 {name=l84 lab=VDD}
-T {as MP1P. Driven from P1, so the PMOS halves of the phase 1 gates open after the bottom-plate switches.} 680 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 780 0 0 {name=MP1BN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 1 {name=l85 lab=P1B}
-C {lab_pin.sym} 940 780 0 0 {name=l86 lab=P1}
-C {lab_pin.sym} 980 810 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 980 780 0 1 {name=l88 lab=VSS}
-T {as MP1N} 1000 820 0 0 0.2 0.2 {}
-T {DELAYED PHASE 1} 1280 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 780 0 0 {name=MD1P l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 1260 780 0 0 {name=l90 lab=P1}
-C {lab_pin.sym} 1300 810 0 1 {name=l91 lab=DLY1}
-C {lab_pin.sym} 1300 780 0 1 {name=l92 lab=VDD}
-T {2 um channels into the driver gates put P1D about 2 ns after P1} 1320 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 780 0 0 {name=MD1N l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 1 {name=l93 lab=DLY1}
-C {lab_pin.sym} 1580 780 0 0 {name=l94 lab=P1}
-C {lab_pin.sym} 1620 810 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1620 780 0 1 {name=l96 lab=VSS}
-T {as MD1P, narrowest device} 1640 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MP1DP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=DLY1}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=P1D}
-C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VDD}
-T {as MP1P} 40 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1040 0 0 {name=MP1DN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 1 {name=l101 lab=P1D}
-C {lab_pin.sym} 300 1040 0 0 {name=l102 lab=DLY1}
-C {lab_pin.sym} 340 1070 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 340 1040 0 1 {name=l104 lab=VSS}
-T {as MP1N} 360 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1040 0 0 {name=MP1DBP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1010 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 620 1040 0 0 {name=l106 lab=P1D}
-C {lab_pin.sym} 660 1070 0 1 {name=l107 lab=P1DB}
-C {lab_pin.sym} 660 1040 0 1 {name=l108 lab=VDD}
-T {as MP1P} 680 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1040 0 0 {name=MP1DBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 1 {name=l109 lab=P1DB}
-C {lab_pin.sym} 940 1040 0 0 {name=l110 lab=P1D}
-C {lab_pin.sym} 980 1070 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 980 1040 0 1 {name=l112 lab=VSS}
-T {as MP1N} 1000 1080 0 0 0.2 0.2 {}
-T {PHASE 2 GAP} 1280 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1040 0 0 {name=MG2AP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1260 1040 0 0 {name=l114 lab=REQ2}
-C {lab_pin.sym} 1300 1070 0 1 {name=l115 lab=GAP2A}
-C {lab_pin.sym} 1300 1040 0 1 {name=l116 lab=VDD}
-T {as MG1AP, and holds phase 2 about 8.5 ns past the rising edge} 1320 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1040 0 0 {name=MG2AN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 1 {name=l117 lab=GAP2A}
-C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=REQ2}
-C {lab_pin.sym} 1620 1070 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1620 1040 0 1 {name=l120 lab=VSS}
-T {as MG1AN} 1640 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MG2BP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=GAP2A}
-C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=GAP2B}
-C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=VDD}
-T {as MG1AP} 40 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1300 0 0 {name=MG2BN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 1 {name=l125 lab=GAP2B}
-C {lab_pin.sym} 300 1300 0 0 {name=l126 lab=GAP2A}
-C {lab_pin.sym} 340 1330 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 340 1300 0 1 {name=l128 lab=VSS}
-T {as MG1AN} 360 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1300 0 0 {name=MG2CP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 620 1300 0 0 {name=l130 lab=GAP2B}
-C {lab_pin.sym} 660 1330 0 1 {name=l131 lab=GAP2C}
-C {lab_pin.sym} 660 1300 0 1 {name=l132 lab=VDD}
-T {as MG1CP} 680 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1300 0 0 {name=MG2CN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1270 0 1 {name=l133 lab=GAP2C}
-C {lab_pin.sym} 940 1300 0 0 {name=l134 lab=GAP2B}
-C {lab_pin.sym} 980 1330 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 980 1300 0 1 {name=l136 lab=VSS}
-T {as MG1AN} 1000 1340 0 0 0.2 0.2 {}
-T {PHASE 2 DRIVERS} 1280 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1300 0 0 {name=MF2P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} 1260 1300 0 0 {name=l138 lab=GAP2C}
-C {lab_pin.sym} 1300 1330 0 1 {name=l139 lab=PRE2}
-C {lab_pin.sym} 1300 1300 0 1 {name=l140 lab=VDD}
-T {as MF1P} 1320 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1300 0 0 {name=MF2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l141 lab=PRE2}
-C {lab_pin.sym} 1580 1300 0 0 {name=l142 lab=GAP2C}
-C {lab_pin.sym} 1620 1330 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1620 1300 0 1 {name=l144 lab=VSS}
-T {as MF1N} 1640 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MP2BP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=PRE2}
-C {lab_pin.sym} 20 1590 0 1 {name=l147 lab=P2B}
-C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=VDD}
-T {as MP1P} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1560 0 0 {name=MP2BN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 1 {name=l149 lab=P2B}
-C {lab_pin.sym} 300 1560 0 0 {name=l150 lab=PRE2}
-C {lab_pin.sym} 340 1590 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 340 1560 0 1 {name=l152 lab=VSS}
-T {as MP1N} 360 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1560 0 0 {name=MP2P l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1530 0 1 {name=l153 lab=VDD}
-C {lab_pin.sym} 620 1560 0 0 {name=l154 lab=P2B}
-C {lab_pin.sym} 660 1590 0 1 {name=l155 lab=P2}
-C {lab_pin.sym} 660 1560 0 1 {name=l156 lab=VDD}
-T {as MP1P, driven from P2B} 680 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1560 0 0 {name=MP2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1530 0 1 {name=l157 lab=P2}
-C {lab_pin.sym} 940 1560 0 0 {name=l158 lab=P2B}
-C {lab_pin.sym} 980 1590 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 980 1560 0 1 {name=l160 lab=VSS}
-T {as MP1N} 1000 1600 0 0 0.2 0.2 {}
-T {DELAYED PHASE 2} 1280 1480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1560 0 0 {name=MD2P l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 1 {name=l161 lab=VDD}
-C {lab_pin.sym} 1260 1560 0 0 {name=l162 lab=P2}
-C {lab_pin.sym} 1300 1590 0 1 {name=l163 lab=DLY2}
-C {lab_pin.sym} 1300 1560 0 1 {name=l164 lab=VDD}
-T {as MD1P, P2D about 1.5 ns after P2} 1320 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1560 0 0 {name=MD2N l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 1 {name=l165 lab=DLY2}
-C {lab_pin.sym} 1580 1560 0 0 {name=l166 lab=P2}
-C {lab_pin.sym} 1620 1590 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 1620 1560 0 1 {name=l168 lab=VSS}
-T {as MD1N} 1640 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=MP2DP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l169 lab=VDD}
-C {lab_pin.sym} -20 1820 0 0 {name=l170 lab=DLY2}
-C {lab_pin.sym} 20 1850 0 1 {name=l171 lab=P2D}
-C {lab_pin.sym} 20 1820 0 1 {name=l172 lab=VDD}
-T {as MP1P} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1820 0 0 {name=MP2DN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 1 {name=l173 lab=P2D}
-C {lab_pin.sym} 300 1820 0 0 {name=l174 lab=DLY2}
-C {lab_pin.sym} 340 1850 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 340 1820 0 1 {name=l176 lab=VSS}
-T {as MP1N} 360 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1820 0 0 {name=MP2DBP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1790 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 620 1820 0 0 {name=l178 lab=P2D}
-C {lab_pin.sym} 660 1850 0 1 {name=l179 lab=P2DB}
-C {lab_pin.sym} 660 1820 0 1 {name=l180 lab=VDD}
-T {as MP1P} 680 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1820 0 0 {name=MP2DBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1790 0 1 {name=l181 lab=P2DB}
-C {lab_pin.sym} 940 1820 0 0 {name=l182 lab=P2D}
-C {lab_pin.sym} 980 1850 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 980 1820 0 1 {name=l184 lab=VSS}
-T {as MP1N} 1000 1860 0 0 0.2 0.2 {}
+C {iopin.sym} -480 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -480 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -480 -340 0 0 {name=p3 lab=CK}
+C {opin.sym} -480 -310 0 0 {name=p4 lab=P1}
+C {opin.sym} -480 -280 0 0 {name=p5 lab=P1B}
+C {opin.sym} -480 -250 0 0 {name=p6 lab=P1D}
+C {opin.sym} -480 -220 0 0 {name=p7 lab=P1DB}
+C {opin.sym} -480 -190 0 0 {name=p8 lab=P2}
+C {opin.sym} -480 -160 0 0 {name=p9 lab=P2B}
+C {opin.sym} -480 -130 0 0 {name=p10 lab=P2D}
+C {opin.sym} -480 -100 0 0 {name=p11 lab=P2DB}
+C {opin.sym} -480 -70 0 0 {name=p12 lab=STB}
+N -160 -180 4360 -180 {lab=VDD}
+C {lab_pin.sym} -160 -180 0 0 {name=l1 lab=VDD}
+N -160 180 4360 180 {lab=VSS}
+C {lab_pin.sym} -160 180 0 0 {name=l2 lab=VSS}
+N -160 420 4360 420 {lab=VDD}
+C {lab_pin.sym} -160 420 0 0 {name=l3 lab=VDD}
+N -160 780 4360 780 {lab=VSS}
+C {lab_pin.sym} -160 780 0 0 {name=l4 lab=VSS}
+T {STROBE} -40 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -90 0 0 {name=MSP l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 20 -180 20 -120 {lab=VDD}
+N 20 -90 40 -90 {lab=VDD}
+N 40 -90 40 -140 {lab=VDD}
+N 20 -140 40 -140 {lab=VDD}
+T {rises at the falling clock edge,
+about 50 fF of comparator gates
+in 0.3 ns} 90 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MSN l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 120 20 180 {lab=VSS}
+N 20 90 40 90 {lab=VSS}
+N 40 90 40 140 {lab=VSS}
+N 20 140 40 140 {lab=VSS}
+T {2.5 times narrower than MSP
+for equal edges} 90 75 0 0 0.2 0.2 {}
+N -20 -90 -20 90 {lab=CK}
+N -80 0 -20 0 {lab=CK}
+C {lab_pin.sym} -80 0 0 0 {name=l5 lab=CK}
+N 20 -60 20 60 {lab=STB}
+N 20 0 120 0 {lab=STB}
+C {lab_pin.sym} 120 0 0 1 {name=l6 lab=STB}
+T {PHASE 1 REQUEST} 340 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -90 0 0 {name=MQ1PA l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 440 -180 440 -120 {lab=VDD}
+N 440 -90 460 -90 {lab=VDD}
+N 460 -90 460 -140 {lab=VDD}
+N 440 -140 460 -140 {lab=VDD}
+T {low while CK and P2DB are high,
+drives one gap stage of about 30 fF} 500 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -90 0 0 {name=MQ1PB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 740 -180 740 -120 {lab=VDD}
+N 740 -90 760 -90 {lab=VDD}
+N 760 -90 760 -140 {lab=VDD}
+N 740 -140 760 -140 {lab=VDD}
+N 740 -60 740 -30 {lab=REQ1B}
+N 440 -30 740 -30 {lab=REQ1B}
+N 640 -90 700 -90 {lab=P2DB}
+C {lab_pin.sym} 640 -90 0 0 {name=l7 lab=P2DB}
+T {P2DB input, the same width
+as MQ1PA for the same pull-up} 800 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 30 0 0 {name=MQ1NA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 440 -60 440 0 {lab=REQ1B}
+N 440 30 500 30 {lab=VSS}
+C {lab_pin.sym} 500 30 0 1 {name=l8 lab=VSS}
+T {two in series, so as wide
+as the PMOS} 560 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 130 0 0 {name=MQ1NB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 440 60 440 100 {lab=req1_mid}
+C {lab_wire.sym} 440 80 0 1 {name=l9 lab=req1_mid}
+N 440 160 440 180 {lab=VSS}
+N 440 130 460 130 {lab=VSS}
+N 460 130 460 170 {lab=VSS}
+N 440 170 460 170 {lab=VSS}
+N 340 130 400 130 {lab=P2DB}
+C {lab_pin.sym} 340 130 0 0 {name=l10 lab=P2DB}
+T {lower half of the series pair,
+the same width as MQ1NA} 540 110 0 0 0.2 0.2 {}
+N 400 -90 400 30 {lab=CK}
+N 340 -30 400 -30 {lab=CK}
+C {lab_pin.sym} 340 -30 0 0 {name=l11 lab=CK}
+N 440 0 1120 0 {lab=REQ1B}
+C {lab_wire.sym} 960 0 0 0 {name=l12 lab=REQ1B}
+T {PHASE 1 GAP AND STROBE LEAD} 1080 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -90 0 0 {name=MG1AP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1160 -180 1160 -120 {lab=VDD}
+N 1160 -90 1180 -90 {lab=VDD}
+N 1180 -90 1180 -140 {lab=VDD}
+N 1160 -140 1180 -140 {lab=VDD}
+T {4u channels loaded by the next gate
+give about 2.5 ns a stage with edges
+of 2 to 5 ns. Three stages keep every
+gap above 6.9 ns at every corner
+without a capacitor.} 1230 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 90 0 0 {name=MG1AN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1160 120 1160 180 {lab=VSS}
+N 1160 90 1180 90 {lab=VSS}
+N 1180 90 1180 140 {lab=VSS}
+N 1160 140 1180 140 {lab=VSS}
+T {4u long like MG1AP,
+at the narrowest width} 1230 75 0 0 0.2 0.2 {}
+N 1120 -90 1120 90 {lab=REQ1B}
+N 1160 -60 1160 60 {lab=GAP1A}
+N 1160 0 1480 0 {lab=GAP1A}
+C {lab_wire.sym} 1320 0 0 0 {name=l13 lab=GAP1A}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -90 0 0 {name=MG1BP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 -180 1520 -120 {lab=VDD}
+N 1520 -90 1540 -90 {lab=VDD}
+N 1540 -90 1540 -140 {lab=VDD}
+N 1520 -140 1540 -140 {lab=VDD}
+T {second gap stage, the same
+4u channels as the first} 1590 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 90 0 0 {name=MG1BN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1520 120 1520 180 {lab=VSS}
+N 1520 90 1540 90 {lab=VSS}
+N 1540 90 1540 140 {lab=VSS}
+N 1520 140 1540 140 {lab=VSS}
+T {4u long and narrowest,
+like MG1AN} 1590 75 0 0 0.2 0.2 {}
+N 1480 -90 1480 90 {lab=GAP1A}
+N 1520 -60 1520 60 {lab=GAP1B}
+N 1520 0 1840 0 {lab=GAP1B}
+C {lab_wire.sym} 1680 0 0 0 {name=l14 lab=GAP1B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -90 0 0 {name=MG1CP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1880 -180 1880 -120 {lab=VDD}
+N 1880 -90 1900 -90 {lab=VDD}
+N 1900 -90 1900 -140 {lab=VDD}
+N 1880 -140 1900 -140 {lab=VDD}
+T {third gap stage with the same
+channels, its light load sharpens
+the edge to about 2 ns} 1950 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 90 0 0 {name=MG1CN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1880 120 1880 180 {lab=VSS}
+N 1880 90 1900 90 {lab=VSS}
+N 1900 90 1900 140 {lab=VSS}
+N 1880 140 1900 140 {lab=VSS}
+T {4u long and narrowest,
+like MG1AN} 1950 75 0 0 0.2 0.2 {}
+N 1840 -90 1840 90 {lab=GAP1B}
+N 1880 -60 1880 60 {lab=GAP1C}
+N 1880 0 2200 0 {lab=GAP1C}
+C {lab_wire.sym} 2040 0 0 0 {name=l15 lab=GAP1C}
+T {PHASE 1 DRIVERS} 2180 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -90 0 0 {name=MF1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2240 -180 2240 -120 {lab=VDD}
+N 2240 -90 2260 -90 {lab=VDD}
+N 2260 -90 2260 -140 {lab=VDD}
+N 2240 -140 2260 -140 {lab=VDD}
+T {squares the gap edge, one driver
+gate (45 fF) in 0.6 ns} 2310 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 90 0 0 {name=MF1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2240 120 2240 180 {lab=VSS}
+N 2240 90 2260 90 {lab=VSS}
+N 2260 90 2260 140 {lab=VSS}
+N 2240 140 2260 140 {lab=VSS}
+T {half the PMOS width} 2310 75 0 0 0.2 0.2 {}
+N 2200 -90 2200 90 {lab=GAP1C}
+N 2240 -60 2240 60 {lab=PRE1}
+N 2240 0 2560 0 {lab=PRE1}
+C {lab_wire.sym} 2400 0 0 0 {name=l16 lab=PRE1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -90 0 0 {name=MP1P l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2600 -180 2600 -120 {lab=VDD}
+N 2600 -90 2620 -90 {lab=VDD}
+N 2620 -90 2620 -140 {lab=VDD}
+N 2600 -140 2620 -140 {lab=VDD}
+T {0.5 pF of switch gates
+in under 1 ns} 2670 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 90 0 0 {name=MP1N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2600 120 2600 180 {lab=VSS}
+N 2600 90 2620 90 {lab=VSS}
+N 2620 90 2620 140 {lab=VSS}
+N 2600 140 2620 140 {lab=VSS}
+T {2.5 times narrower than MP1P
+for equal edges} 2670 75 0 0 0.2 0.2 {}
+N 2560 -90 2560 90 {lab=PRE1}
+N 2600 -60 2600 60 {lab=P1}
+N 2600 0 2920 0 {lab=P1}
+C {lab_wire.sym} 2760 0 0 0 {name=l17 lab=P1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 -90 0 0 {name=MP1BP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2960 -180 2960 -120 {lab=VDD}
+N 2960 -90 2980 -90 {lab=VDD}
+N 2980 -90 2980 -140 {lab=VDD}
+N 2960 -140 2980 -140 {lab=VDD}
+T {sized like MP1P.
+Driven from P1, so the PMOS halves
+of the phase 1 gates open after
+the bottom-plate switches.} 3030 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 90 0 0 {name=MP1BN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2960 120 2960 180 {lab=VSS}
+N 2960 90 2980 90 {lab=VSS}
+N 2980 90 2980 140 {lab=VSS}
+N 2960 140 2980 140 {lab=VSS}
+T {2.5 times narrower than
+MP1BP, like MP1N} 3030 75 0 0 0.2 0.2 {}
+N 2920 -90 2920 90 {lab=P1}
+N 2960 -60 2960 60 {lab=P1B}
+N 2960 0 3060 0 {lab=P1B}
+C {lab_pin.sym} 3060 0 0 1 {name=l18 lab=P1B}
+T {DELAYED PHASE 1} 3260 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -90 0 0 {name=MD1P l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3320 -180 3320 -120 {lab=VDD}
+N 3320 -90 3340 -90 {lab=VDD}
+N 3340 -90 3340 -140 {lab=VDD}
+N 3320 -140 3340 -140 {lab=VDD}
+T {2u channels into the driver gates
+put P1D about 2 ns after P1} 3390 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 90 0 0 {name=MD1N l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3320 120 3320 180 {lab=VSS}
+N 3320 90 3340 90 {lab=VSS}
+N 3340 90 3340 140 {lab=VSS}
+N 3320 140 3340 140 {lab=VSS}
+T {2u long like MD1P,
+at the narrowest width} 3390 75 0 0 0.2 0.2 {}
+N 3200 0 3280 0 {lab=P1}
+C {lab_pin.sym} 3200 0 0 0 {name=l19 lab=P1}
+N 3280 -90 3280 90 {lab=P1}
+N 3320 -60 3320 60 {lab=DLY1}
+N 3320 0 3640 0 {lab=DLY1}
+C {lab_wire.sym} 3480 0 0 0 {name=l20 lab=DLY1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3660 -90 0 0 {name=MP1DP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3680 -180 3680 -120 {lab=VDD}
+N 3680 -90 3700 -90 {lab=VDD}
+N 3700 -90 3700 -140 {lab=VDD}
+N 3680 -140 3700 -140 {lab=VDD}
+T {drives the delayed phase 1
+switch gates, sized like MP1P} 3750 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3660 90 0 0 {name=MP1DN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3680 120 3680 180 {lab=VSS}
+N 3680 90 3700 90 {lab=VSS}
+N 3700 90 3700 140 {lab=VSS}
+N 3680 140 3700 140 {lab=VSS}
+T {2.5 times narrower,
+like MP1N} 3750 75 0 0 0.2 0.2 {}
+N 3640 -90 3640 90 {lab=DLY1}
+N 3680 -60 3680 60 {lab=P1D}
+N 3680 0 4000 0 {lab=P1D}
+C {lab_wire.sym} 3840 0 0 0 {name=l21 lab=P1D}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4020 -90 0 0 {name=MP1DBP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4040 -180 4040 -120 {lab=VDD}
+N 4040 -90 4060 -90 {lab=VDD}
+N 4060 -90 4060 -140 {lab=VDD}
+N 4040 -140 4060 -140 {lab=VDD}
+T {complement of P1D,
+sized like MP1P} 4110 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4020 90 0 0 {name=MP1DBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4040 120 4040 180 {lab=VSS}
+N 4040 90 4060 90 {lab=VSS}
+N 4060 90 4060 140 {lab=VSS}
+N 4040 140 4060 140 {lab=VSS}
+T {2.5 times narrower,
+like MP1N} 4110 75 0 0 0.2 0.2 {}
+N 4000 -90 4000 90 {lab=P1D}
+N 4040 -60 4040 60 {lab=P1DB}
+N 4040 0 4140 0 {lab=P1DB}
+C {lab_pin.sym} 4140 0 0 1 {name=l22 lab=P1DB}
+T {PHASE 2 REQUEST} 340 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 480 0 0 {name=MQ2PA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 440 420 440 450 {lab=VDD}
+N 440 480 460 480 {lab=VDD}
+N 460 480 460 430 {lab=VDD}
+N 440 430 460 430 {lab=VDD}
+N 340 480 400 480 {lab=CK}
+C {lab_pin.sym} 340 480 0 0 {name=l23 lab=CK}
+T {high while CK and P1D are low, two
+in series at twice the NAND width} 500 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 570 0 0 {name=MQ2PB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 440 510 440 540 {lab=req2_mid}
+C {lab_wire.sym} 440 530 0 0 {name=l24 lab=req2_mid}
+N 440 570 500 570 {lab=VDD}
+C {lab_pin.sym} 500 570 0 1 {name=l25 lab=VDD}
+T {series partner of MQ2PA,
+the same 2u} 560 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 690 0 0 {name=MQ2NB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 440 600 440 660 {lab=REQ2}
+N 440 720 440 780 {lab=VSS}
+N 440 690 460 690 {lab=VSS}
+N 460 690 460 740 {lab=VSS}
+N 440 740 460 740 {lab=VSS}
+T {P1D input, the same
+width as MQ2NA} 540 700 0 0 0.2 0.2 {}
+N 400 570 400 690 {lab=P1D}
+N 340 630 400 630 {lab=P1D}
+C {lab_pin.sym} 340 630 0 0 {name=l26 lab=P1D}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 690 0 0 {name=MQ2NA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 740 660 740 630 {lab=REQ2}
+N 440 630 740 630 {lab=REQ2}
+N 740 720 740 780 {lab=VSS}
+N 740 690 760 690 {lab=VSS}
+N 760 690 760 740 {lab=VSS}
+N 740 740 760 740 {lab=VSS}
+N 640 690 700 690 {lab=CK}
+C {lab_pin.sym} 640 690 0 0 {name=l27 lab=CK}
+T {starts the end of phase 2 at
+the rising edge, one gap stage
+in 0.4 ns} 800 670 0 0 0.2 0.2 {}
+N 440 600 1120 600 {lab=REQ2}
+C {lab_wire.sym} 960 600 0 0 {name=l28 lab=REQ2}
+T {PHASE 2 GAP} 1080 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 510 0 0 {name=MG2AP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1160 420 1160 480 {lab=VDD}
+N 1160 510 1180 510 {lab=VDD}
+N 1180 510 1180 460 {lab=VDD}
+N 1160 460 1180 460 {lab=VDD}
+T {sized like MG1AP, holds phase 2
+about 8.5 ns past the rising edge} 1230 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 690 0 0 {name=MG2AN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1160 720 1160 780 {lab=VSS}
+N 1160 690 1180 690 {lab=VSS}
+N 1180 690 1180 740 {lab=VSS}
+N 1160 740 1180 740 {lab=VSS}
+T {4u long and narrowest,
+like MG1AN} 1230 675 0 0 0.2 0.2 {}
+N 1120 510 1120 690 {lab=REQ2}
+N 1160 540 1160 660 {lab=GAP2A}
+N 1160 600 1480 600 {lab=GAP2A}
+C {lab_wire.sym} 1320 600 0 0 {name=l29 lab=GAP2A}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 510 0 0 {name=MG2BP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 420 1520 480 {lab=VDD}
+N 1520 510 1540 510 {lab=VDD}
+N 1540 510 1540 460 {lab=VDD}
+N 1520 460 1540 460 {lab=VDD}
+T {second gap stage, the same
+channels as MG1BP} 1590 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 690 0 0 {name=MG2BN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1520 720 1520 780 {lab=VSS}
+N 1520 690 1540 690 {lab=VSS}
+N 1540 690 1540 740 {lab=VSS}
+N 1520 740 1540 740 {lab=VSS}
+T {4u long and narrowest,
+like MG1AN} 1590 675 0 0 0.2 0.2 {}
+N 1480 510 1480 690 {lab=GAP2A}
+N 1520 540 1520 660 {lab=GAP2B}
+N 1520 600 1840 600 {lab=GAP2B}
+C {lab_wire.sym} 1680 600 0 0 {name=l30 lab=GAP2B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 510 0 0 {name=MG2CP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1880 420 1880 480 {lab=VDD}
+N 1880 510 1900 510 {lab=VDD}
+N 1900 510 1900 460 {lab=VDD}
+N 1880 460 1900 460 {lab=VDD}
+T {third gap stage, its light
+load sharpens the edge like MG1CP} 1950 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 690 0 0 {name=MG2CN l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1880 720 1880 780 {lab=VSS}
+N 1880 690 1900 690 {lab=VSS}
+N 1900 690 1900 740 {lab=VSS}
+N 1880 740 1900 740 {lab=VSS}
+T {4u long and narrowest,
+like MG1AN} 1950 675 0 0 0.2 0.2 {}
+N 1840 510 1840 690 {lab=GAP2B}
+N 1880 540 1880 660 {lab=GAP2C}
+N 1880 600 2200 600 {lab=GAP2C}
+C {lab_wire.sym} 2040 600 0 0 {name=l31 lab=GAP2C}
+T {PHASE 2 DRIVERS} 2180 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 510 0 0 {name=MF2P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2240 420 2240 480 {lab=VDD}
+N 2240 510 2260 510 {lab=VDD}
+N 2260 510 2260 460 {lab=VDD}
+N 2240 460 2260 460 {lab=VDD}
+T {squares the gap edge into the
+P2B driver, sized like MF1P} 2310 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 690 0 0 {name=MF2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2240 720 2240 780 {lab=VSS}
+N 2240 690 2260 690 {lab=VSS}
+N 2260 690 2260 740 {lab=VSS}
+N 2240 740 2260 740 {lab=VSS}
+T {half the PMOS width} 2310 675 0 0 0.2 0.2 {}
+N 2200 510 2200 690 {lab=GAP2C}
+N 2240 540 2240 660 {lab=PRE2}
+N 2240 600 2560 600 {lab=PRE2}
+C {lab_wire.sym} 2400 600 0 0 {name=l32 lab=PRE2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 510 0 0 {name=MP2BP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2600 420 2600 480 {lab=VDD}
+N 2600 510 2620 510 {lab=VDD}
+N 2620 510 2620 460 {lab=VDD}
+N 2600 460 2620 460 {lab=VDD}
+T {sized like MP1P for the
+phase 2 switch gates} 2670 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 690 0 0 {name=MP2BN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2600 720 2600 780 {lab=VSS}
+N 2600 690 2620 690 {lab=VSS}
+N 2620 690 2620 740 {lab=VSS}
+N 2600 740 2620 740 {lab=VSS}
+T {2.5 times narrower,
+like MP1N} 2670 675 0 0 0.2 0.2 {}
+N 2560 510 2560 690 {lab=PRE2}
+N 2600 540 2600 660 {lab=P2B}
+N 2600 600 2920 600 {lab=P2B}
+C {lab_wire.sym} 2760 600 0 0 {name=l33 lab=P2B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 510 0 0 {name=MP2P l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2960 420 2960 480 {lab=VDD}
+N 2960 510 2980 510 {lab=VDD}
+N 2980 510 2980 460 {lab=VDD}
+N 2960 460 2980 460 {lab=VDD}
+T {sized like MP1P, driven
+from P2B} 3030 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 690 0 0 {name=MP2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2960 720 2960 780 {lab=VSS}
+N 2960 690 2980 690 {lab=VSS}
+N 2980 690 2980 740 {lab=VSS}
+N 2960 740 2980 740 {lab=VSS}
+T {2.5 times narrower,
+like MP1N} 3030 675 0 0 0.2 0.2 {}
+N 2920 510 2920 690 {lab=P2B}
+N 2960 540 2960 660 {lab=P2}
+N 2960 600 3280 600 {lab=P2}
+C {lab_wire.sym} 3120 600 0 0 {name=l34 lab=P2}
+T {DELAYED PHASE 2} 3260 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 510 0 0 {name=MD2P l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3320 420 3320 480 {lab=VDD}
+N 3320 510 3340 510 {lab=VDD}
+N 3340 510 3340 460 {lab=VDD}
+N 3320 460 3340 460 {lab=VDD}
+T {2u channels like MD1P,
+P2D about 1.5 ns after P2} 3390 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 690 0 0 {name=MD2N l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3320 720 3320 780 {lab=VSS}
+N 3320 690 3340 690 {lab=VSS}
+N 3340 690 3340 740 {lab=VSS}
+N 3320 740 3340 740 {lab=VSS}
+T {2u long like MD1N,
+at the narrowest width} 3390 675 0 0 0.2 0.2 {}
+N 3280 510 3280 690 {lab=P2}
+N 3320 540 3320 660 {lab=DLY2}
+N 3320 600 3640 600 {lab=DLY2}
+C {lab_wire.sym} 3480 600 0 0 {name=l35 lab=DLY2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3660 510 0 0 {name=MP2DP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3680 420 3680 480 {lab=VDD}
+N 3680 510 3700 510 {lab=VDD}
+N 3700 510 3700 460 {lab=VDD}
+N 3680 460 3700 460 {lab=VDD}
+T {sized like MP1P for the delayed
+phase 2 switch gates} 3750 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3660 690 0 0 {name=MP2DN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3680 720 3680 780 {lab=VSS}
+N 3680 690 3700 690 {lab=VSS}
+N 3700 690 3700 740 {lab=VSS}
+N 3680 740 3700 740 {lab=VSS}
+T {2.5 times narrower,
+like MP1N} 3750 675 0 0 0.2 0.2 {}
+N 3640 510 3640 690 {lab=DLY2}
+N 3680 540 3680 660 {lab=P2D}
+N 3680 600 4000 600 {lab=P2D}
+C {lab_wire.sym} 3840 600 0 0 {name=l36 lab=P2D}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4020 510 0 0 {name=MP2DBP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4040 420 4040 480 {lab=VDD}
+N 4040 510 4060 510 {lab=VDD}
+N 4060 510 4060 460 {lab=VDD}
+N 4040 460 4060 460 {lab=VDD}
+T {complement of P2D,
+sized like MP1P} 4110 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4020 690 0 0 {name=MP2DBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4040 720 4040 780 {lab=VSS}
+N 4040 690 4060 690 {lab=VSS}
+N 4060 690 4060 740 {lab=VSS}
+N 4040 740 4060 740 {lab=VSS}
+T {2.5 times narrower,
+like MP1N} 4110 675 0 0 0.2 0.2 {}
+N 4000 510 4000 690 {lab=P2D}
+N 4040 540 4040 660 {lab=P2DB}
+N 4040 600 4140 600 {lab=P2DB}
+C {lab_pin.sym} 4140 600 0 1 {name=l37 lab=P2DB}
