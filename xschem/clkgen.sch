@@ -72,6 +72,10 @@ C {lab_pin.sym} 500 30 0 1 {name=l8 lab=VSS}
 T {two in series, so as wide
 as the PMOS} 560 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 130 0 0 {name=MQ1NB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 480 0 0 {name=MQ2PA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 570 0 0 {name=MQ2PB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 690 0 0 {name=MQ2NA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 690 0 0 {name=MQ2NB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 440 60 440 100 {lab=req1_mid}
 C {lab_wire.sym} 440 80 0 1 {name=l9 lab=req1_mid}
 N 440 160 440 180 {lab=VSS}
@@ -260,7 +264,6 @@ N 4040 -60 4040 60 {lab=P1DB}
 N 4040 0 4140 0 {lab=P1DB}
 C {lab_pin.sym} 4140 0 0 1 {name=l22 lab=P1DB}
 T {PHASE 2 REQUEST} 340 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 480 0 0 {name=MQ2PA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 440 420 440 450 {lab=VDD}
 N 440 480 460 480 {lab=VDD}
 N 460 480 460 430 {lab=VDD}
@@ -269,14 +272,12 @@ N 340 480 400 480 {lab=CK}
 C {lab_pin.sym} 340 480 0 0 {name=l23 lab=CK}
 T {high while CK and P1D are low, two
 in series at twice the NAND width} 500 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 570 0 0 {name=MQ2PB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 440 510 440 540 {lab=req2_mid}
 C {lab_wire.sym} 440 530 0 0 {name=l24 lab=req2_mid}
 N 440 570 500 570 {lab=VDD}
 C {lab_pin.sym} 500 570 0 1 {name=l25 lab=VDD}
 T {series partner of MQ2PA,
 the same 2u} 560 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 690 0 0 {name=MQ2NB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 440 600 440 660 {lab=REQ2}
 N 440 720 440 780 {lab=VSS}
 N 440 690 460 690 {lab=VSS}
@@ -287,7 +288,6 @@ width as MQ2NA} 540 700 0 0 0.2 0.2 {}
 N 400 570 400 690 {lab=P1D}
 N 340 630 400 630 {lab=P1D}
 C {lab_pin.sym} 340 630 0 0 {name=l26 lab=P1D}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 690 0 0 {name=MQ2NA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 740 660 740 630 {lab=REQ2}
 N 440 630 740 630 {lab=REQ2}
 N 740 720 740 780 {lab=VSS}
