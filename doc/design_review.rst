@@ -4,7 +4,9 @@ Design review
 The first plan was reviewed before any design work, by reviewers who had only the
 requirements and the plan. They worked cases by hand and with an ideal behavioural
 loop, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
-and a review of the changed budgets after the first converter runs added R13 to R17.
+a review of the changed budgets after the first converter runs added R13 to R17,
+and a review of the drawn first integrator and the first converter waveforms added
+R18 to R24.
 Every case below was taken into the design. The last column names the bench, row or
 test that covers it now.
 

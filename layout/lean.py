@@ -2,12 +2,15 @@ import re
 import sys
 from collections import defaultdict
 
-# Nets whose every coupling is kept, where an unequal coupling is an offset or a
-# slow tail: the summing nodes, the sampling and integrating plates, and every net
-# of ota1 with its bias. Magic writes inner nets in lower case.
-KEEP = {'bp', 'bn', 'vga', 'vgb', 'oip', 'oin', 'tap', 'tbp', 'tan', 'tbn', 'oop', 'oon', 'v1p', 'v1n', 'ib'}
-KEEP_PREFIX = 'xota_'
-THRESHOLD = 1e-15   # couplings between other nets below this go to ground
+# Every coupling onto the summing nodes is kept, because an unequal one is an offset.
+# Couplings onto the plates of Cs1 and Cf1, the OTA outputs and the nets of ota1 and
+# its bias are kept from a tenth of a femtofarad, and all others from 1 fF; the rest
+# go to ground. Magic writes inner nets in lower case.
+SUMMING = {'bp', 'bn', 'vga', 'vgb', 'oip', 'oin'}
+NEAR = {'tap', 'tbp', 'tan', 'tbn', 'oop', 'oon', 'v1p', 'v1n', 'ib'}
+NEAR_PREFIX = 'xota_'
+NEAR_THRESHOLD = 0.1e-15
+THRESHOLD = 1e-15
 GROUND = 'VSS'
 MOS = ('sg13_hv_nmos', 'sg13_hv_pmos', 'sg13_lv_nmos', 'sg13_lv_pmos')
 SUMMED = ('ad', 'as', 'pd', 'ps')
@@ -21,9 +24,13 @@ def number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def kept_net(net):
-    net = net.lower()
-    return net in KEEP or net.startswith(KEEP_PREFIX)
+def kept(a, b, value):
+    nets = {a.lower(), b.lower()}
+    if nets & SUMMING:
+        return True
+    if any(net in NEAR or net.startswith(NEAR_PREFIX) for net in nets):
+        return value >= NEAR_THRESHOLD
+    return value >= THRESHOLD
 
 
 def read(path):
@@ -84,18 +91,18 @@ def lean(lines):
     out += others
 
     ground = defaultdict(float)
-    kept = []
+    couples = []
     for (a, b), value in sorted(couplings.items()):
         if GROUND in (a, b):
             ground[b if a == GROUND else a] += value
-        elif value >= THRESHOLD or kept_net(a) or kept_net(b):
-            kept.append((a, b, value))
+        elif kept(a, b, value):
+            couples.append((a, b, value))
         else:
             ground[a] += value
             ground[b] += value
     for index, (net, value) in enumerate(sorted(ground.items())):
         out.append(f'CG{index} {net} {GROUND} {value:.5g}')
-    for index, (a, b, value) in enumerate(kept):
+    for index, (a, b, value) in enumerate(couples):
         out.append(f'CC{index} {a} {b} {value:.5g}')
     out.append(tail)
     return out

@@ -20,7 +20,9 @@ Cw0 P1 BP 0.2e-15
 Cw1 P1 P2 0.3e-15
 Cw2 P1 P2 0.2e-15
 Cw3 CKA CKB 0.4e-15
-Cw6 xota_bpc CKA 0.1e-15
+Cw6 xota_bpc CKA 0.15e-15
+Cw7 xota_tail CKB 0.05e-15
+Cw8 bn CKB 0.01e-15
 Cw4 BP VSS 20e-15
 Cw5 CKA 0 1e-15
 .ends int1
@@ -56,15 +58,18 @@ def capacitors(lines):
 
 def test_couplings_kept_or_lumped():
     caps = capacitors(run(MAGIC))
-    assert caps[("BP", "P1")] == pytest.approx(0.2e-15)          # summing node: kept however small
-    assert caps[("CKA", "xota_bpc")] == pytest.approx(0.1e-15)   # ota1 bias: kept too
+    assert caps[("BP", "P1")] == pytest.approx(0.2e-15)          # summing nodes: kept however small
+    assert caps[("CKB", "bn")] == pytest.approx(0.01e-15)
+    assert caps[("CKA", "xota_bpc")] == pytest.approx(0.15e-15)  # ota1 and its bias: kept from 0.1 fF
+    assert ("CKB", "xota_tail") not in caps
     assert ("P1", "P2") not in caps and ("CKA", "CKB") not in caps
 
     # P1-P2 (0.5 fF in two pieces) and CKA-CKB (0.4 fF) go to ground on both of their nets
     assert caps[("P1", "VSS")] == pytest.approx(0.5e-15)
     assert caps[("P2", "VSS")] == pytest.approx(0.5e-15)
-    assert caps[("CKA", "VSS")] == pytest.approx(1.4e-15)      # not the 0.1 fF onto xota_bpc
-    assert caps[("CKB", "VSS")] == pytest.approx(0.4e-15)
+    assert caps[("CKA", "VSS")] == pytest.approx(1.4e-15)
+    assert caps[("CKB", "VSS")] == pytest.approx(0.45e-15)
+    assert caps[("xota_tail", "VSS")] == pytest.approx(0.05e-15)
     assert caps[("BP", "VSS")] == pytest.approx(20e-15)
 
 
