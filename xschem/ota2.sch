@@ -283,10 +283,10 @@ N 4920 -510 4920 -540 {lab=SPA}
 N 4920 -540 4980 -540 {lab=SPA}
 N 4920 -450 4920 -420 {lab=OUTP}
 N 4920 -420 4980 -420 {lab=OUTP}
-T {minimum size, puts C3
-across OUTP and CMC in
-phase 2 with little charge
-injection} 4860 -680 0 0 0.2 0.2 {}
+T {MS1N and MS1P, minimum size, put
+C3 across OUTP and CMC in phase 2
+with little charge injection, and
+the pair partly cancels it} 4780 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5060 -480 2 0 {name=MS1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 5080 -480 5120 -480 {lab=P2B}
 C {lab_pin.sym} 5120 -480 0 1 {name=l43 lab=P2B}
@@ -335,9 +335,9 @@ N 5040 -150 5040 -120 {lab=CMC}
 N 4980 -120 5040 -120 {lab=CMC}
 N 4980 -300 4980 -240 {lab=SPB}
 N 4980 -120 4980 -60 {lab=CMC}
-T {minimum size like MS1N,
-little charge injection
-into CMC} 4900 -40 0 0 0.2 0.2 {}
+T {MS3N and MS3P, minimum size
+like MS1N and MS1P, little
+charge injection into CMC} 4900 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -180 0 1 {name=MS4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4520 -180 4560 -180 {lab=P2}
 C {lab_pin.sym} 4560 -180 0 1 {name=l53 lab=P2}
@@ -366,8 +366,9 @@ N 5320 -510 5320 -540 {lab=SPA}
 N 5320 -540 5380 -540 {lab=SPA}
 N 5320 -450 5320 -420 {lab=VCM}
 N 5320 -420 5380 -420 {lab=VCM}
-T {minimum size, recharges
-C3 to VCM in phase 1} 5260 -660 0 0 0.2 0.2 {}
+T {MS5N and MS5P, minimum
+size, recharge C3 to VCM
+in phase 1} 5260 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5460 -480 2 0 {name=MS5P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 5480 -480 5520 -480 {lab=P1B}
 C {lab_pin.sym} 5520 -480 0 1 {name=l59 lab=P1B}
@@ -414,8 +415,9 @@ N 5320 -210 5320 -240 {lab=SPB}
 N 5320 -240 5380 -240 {lab=SPB}
 N 5320 -150 5320 -120 {lab=BN}
 N 5320 -120 5380 -120 {lab=BN}
-T {minimum size, recharges
-C3 to BN in phase 1} 5260 -40 0 0 0.2 0.2 {}
+T {MS7N and MS7P, minimum
+size, recharge C3 to BN
+in phase 1} 5260 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5460 -180 2 0 {name=MS7P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 5480 -180 5520 -180 {lab=P1B}
 C {lab_pin.sym} 5520 -180 0 1 {name=l71 lab=P1B}
@@ -549,9 +551,10 @@ C {lab_wire.sym} 1000 -60 0 1 {name=l93 lab=VR2}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R3 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1000 30 1000 90 {lab=VR3}
 C {lab_wire.sym} 1000 60 0 1 {name=l94 lab=VR3}
-T {R2 to R4 are units
-like R1, so the
-divider tracks} 790 20 0 0 0.2 0.2 {}
+T {R2, R3 and R4, units
+like R1, so the divider
+ratio tracks over
+process and temperature} 790 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 120 0 0 {name=R4 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1000 150 1000 200 {lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1520 -120 0 0 {name=R5 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
