@@ -5,7 +5,7 @@ Magic's extraction of the drawn int1 cost 2.3 times the schematic per converter 
 Every bench that holds int1 now simulates a lean netlist, `build/lean/int1.spice`, named by the `extracted` key of int1 in `signoff/clista.toml`, `signoff/int1.toml` and the long-run configurations. `make layout` writes it in two steps:
 
 - `signoff extract signoff/int1.toml int1 -D lean=` runs Magic on the drawing, capacitance only, into `build/magic/int1.spice`. The empty `lean` takes the `extracted` key away, so the netlist is Magic's own.
-- `layout/lean.py` merges MOS fingers that share their four nets, width and length into one instance with `m`, drops cap_cmim units shorted at both ends, and lumps each coupling below 1 fF to ground on both of its nets. Couplings onto the summing nodes (BP, BN, VGA, VGB, OIP, OIN), the plates of Cs1 and Cf1 (TAP, TBP, TAN, TBN, V1P, V1N), the OTA outputs and every net of ota1 are kept at any size.
+- `layout/lean.py` merges MOS fingers that share their four nets, width and length into one instance with `m`, drops cap_cmim units shorted at both ends, and lumps small couplings to ground on both of their nets. Couplings onto the summing nodes (BP, BN, VGA, VGB, OIP, OIN) are kept at any size. Couplings onto the plates of Cs1 and Cf1 (TAP, TBP, TAN, TBN, V1P, V1N), the OTA outputs and every net of ota1 and its bias are kept from 0.1 fF, and all others from 1 fF.
 
 Every cap_cmim unit stays its own instance, because units merged with `m` share one mismatch draw. Merged MOS fingers keep the kit's mismatch, since the kit scales delvto with sqrt(m w l). Magic lowers the case of inner nets (bp, xota_bpc), and the kept set is matched without case.
 
@@ -17,11 +17,18 @@ At the drawing of commit 27403b1 (extracted layout):
 |---|---|---|
 | MOS instances | 465 | 161 |
 | cap_cmim instances | 65 | 33 |
-| Capacitors | 1707 | 1205 (109 to ground, 1096 couplings) |
+| Capacitors | 1707 | 693 (109 to ground, 584 couplings) |
 
-LVS matches the lean netlist against the schematic (`signoff run signoff/int1.toml --only lvs,pex`: 201 devices and 32 ports, 4977 fF of wiring against Magic's 4905 fF, the difference being couplings counted on both of their nets once lumped).
+LVS matches the lean netlist against the schematic (`signoff run signoff/int1.toml --only lvs,pex`: 201 devices and 32 ports, 4997 fF of wiring against Magic's 4905 fF, the difference being couplings counted on both of their nets once lumped).
 
-The first version compared net names with their case, kept no coupling onto the inner nets, and moved int1_gain at tt from 0.060 % (Magic's netlist) to 0.020 %. With the case ignored the two agree: 0.0605 % on the lean netlist against 0.0601 % on Magic's (`signoff sim ... int1_gain --corner tt`, extracted layout of 27403b1, 2026-12-21).
+int1_gain at tt (`signoff sim ... int1_gain --corner tt`, extracted layout of 27403b1, 2026-12-21) checks that the lumping keeps the charge that reaches Cf1:
+
+| Netlist | gain_error_pct |
+|---|---|
+| Magic's own | 0.0601 |
+| lean, every coupling onto the plates and ota1 kept | 0.0605 |
+| lean, those from 0.1 fF (the netlist in use) | 0.0607 |
+| first version, which compared net names with their case and so kept none of the inner nets | 0.0196 |
 
 ## Cost per cycle
 
@@ -32,4 +39,13 @@ The first version compared net names with their case, kept no coupling onto the 
 | schematic (`--schematic`) | 3185 | 733 | 3.56 | 257 s | 38 s | 15.7 |
 | lean extraction | 3192 | 745 | 3.55 | 281 s | 67 s | 18.9 |
 
-The lean netlist costs 1.20 times the schematic. The couplings that stay nearly double the factor time, while the device count and the time points are those of the schematic.
+The lean netlist costs 1.20 times the schematic. The couplings that stay nearly double the factor time, while the device count and the time points are those of the schematic. These runs used the version that kept every coupling onto the plates and ota1 (1096 couplings).
+
+Later runs on the same machine, each pair at the same time:
+
+| Run | Corner | Load average | Schematic | Lean, 1096 couplings | Lean, 584 couplings |
+|---|---|---|---|---|---|
+| `make conv-timing` pair | ff_hot | about 8 | 20.5 s | 25.4 s (factor time 95 s against 48 s) | |
+| scratch configurations naming each netlist | tt | about 10 | | 30.9 s (factor time 121 s) | 29.6 s (factor time 94 s) |
+
+At ff_hot the lean netlist costs 1.24 times the schematic. Lumping the couplings under 0.1 fF onto the plates and ota1 saves another 4 % at tt. The seconds follow the load of the machine, so only the ratios within one pair compare.
