@@ -77,7 +77,7 @@ MAXSTEP ?= 20n
 RTOL ?= 1e-3
 CTOL ?= 1e-14
 
-.PHONY: conv conv-edge tm cmfb-start conv-timing timing step-check
+.PHONY: conv conv-edge tm cmfb-start startup conv-timing timing step-check
 
 conv: views
 	signoff sim signoff/clista.toml conv --corner $(CORNER)
@@ -90,6 +90,10 @@ conv-edge: views
 
 cmfb-start: views
 	signoff sim $(LONG) conv_cmfb --corner tt
+
+# power-up from 0 V: the settling of both OTA output common modes and the release
+startup: netlists cosim
+	signoff sim $(LONG) startup --corner $(CORNER) --out $(BUILD)/startup/$(CORNER)
 
 # 20 cycles of the whole converter from power-up, at the settings of conv and tm and
 # at reltol 1e-4

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from .codes import VREF, CodeError
-from .post import DOUT_BITS, bits_value, checked_code, code_from_bits, conv_figures, number, rank, read_values, tm_figures
+from .post import (DOUT_BITS, bits_value, checked_code, code_from_bits, conv_figures, cycle_samples, number, rank, read_values,
+                   settling_cycle, startup_count, tm_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -24,11 +25,13 @@ SOLVER = {"tmax": "20n", "reltol": "1e-3", "method": "trap", "options": "sparse"
 
 # TIMING
 # RSTN rises in cycle 0 and passes two synchroniser flops, then the controller spends
-# one idle cycle, 64 start-up cycles and two reset cycles before it converts.
+# one idle cycle, its start-up cycles and two reset cycles before it converts.
 PERIOD = 1e-6
 STROBE = 450e-9                 # comparator strobe, 50 ns before phase 1 ends
-FIRST_CYCLE = 69
+RSTN_RISE = 250e-9              # into cycle 0, in the flat high part of the clock
+STARTUP_CYCLES = 64             # STARTUP_LAST + 1 in the controller
 RESET_CYCLES = 2
+FIRST_CYCLE = 3 + STARTUP_CYCLES + RESET_CYCLES
 OSR_CODES = {128: 0, 256: 1, 512: 2, 1024: 3}
 
 # RUN COST
@@ -46,6 +49,13 @@ RANK_CYCLES = 3
 TM_N = 256
 CONV_N = 128
 INPUTS = {"conv": 0.5, "conv_edge": 0.572}    # units of Vref
+
+# POWER-UP
+RAMP_CYCLES = 1                 # VDD and VDDD rise from 0 V over the first cycle
+HOLD_CYCLES = 40
+SETTLE_BAND = 10e-3
+SETTLED_BAND = 1e-3             # over the last SETTLED_CYCLES held cycles
+SETTLED_CYCLES = 10
 
 KIT_SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 READOUT_NODES = ["v(drdy)", *(f"v(dout{bit})" for bit in range(DOUT_BITS)), *(f"v(dmode{bit})" for bit in range(4))]
@@ -340,6 +350,60 @@ def cmfb_start(header, netlist, folder, vin, cmfb_offset, n=CONV_N):
     }
 
 
+# POWER-UP
+def startup(header, netlist, folder, hold=HOLD_CYCLES):
+    """Cycles after a supply ramp until each OTA's output common mode is within SETTLE_BAND of its final value."""
+    if isinstance(hold, bool) or not isinstance(hold, int) or hold <= SETTLED_CYCLES:
+        raise CodeError(f"the converter is held for a whole number of cycles above {SETTLED_CYCLES}, not {hold!r}")
+    text = header.read_text()
+    vdd, vddd = header_param(text, "vdd"), header_param(text, "vddd")
+
+    # RSTN rises in the cycle after the last sample, and the check of the release
+    # stops one cycle after the integrators leave reset.
+    rise_cycle = RAMP_CYCLES + hold
+    release = rise_cycle + FIRST_CYCLE
+    stop = (release + 1) * PERIOD
+    samples = [
+        f"meas tran cm{ota}_c{cycle:02d} find cm{ota} at={seconds((RAMP_CYCLES + cycle - 1) * PERIOD + STROBE)}"
+        for ota in (1, 2) for cycle in range(1, hold + 1)
+    ]
+    fields = common_fields(header, netlist, stop) | {
+        "hold": hold,
+        "ramp": seconds(RAMP_CYCLES * PERIOD),
+        "trelease": seconds(rise_cycle * PERIOD + RSTN_RISE),
+        "samples": "\n".join(samples),
+        "vdd_half": f"{vdd / 2:g}",
+        "vddd_half": f"{vddd / 2:g}",
+    }
+    log_path = folder / "startup.log"
+    log = simulate(deck("startup", fields), folder, "startup", stop)
+
+    figures = {}
+    for ota in (1, 2):
+        values = cycle_samples(log, f"cm{ota}", hold)
+        for cycle, value in enumerate(values, 1):
+            progress(f"ota{ota} cycle {cycle}: {value:.5f} V")
+        figures[f"settle_ota{ota}_cycles"] = settling_cycle(values, SETTLE_BAND, SETTLED_BAND, SETTLED_CYCLES)
+        figures[f"vocm_ota{ota}_v"] = values[-1]
+    worst = max(figures["settle_ota1_cycles"], figures["settle_ota2_cycles"])
+
+    # RELEASE
+    edges = read_values(log, ["rsti_fall", "rst_fall", "drdy_max"])
+    if edges["drdy_max"] > 0.1 * vddd:
+        raise SimulationError(f"DRDY rose to {edges['drdy_max']:.3g} V before any conversion in {log_path}")
+    start = release * PERIOD
+    if abs(edges["rsti_fall"] - start) > PERIOD / 2:
+        raise SimulationError(f"RSTI fell at {edges['rsti_fall'] * 1e6:.3f} us, not in cycle {release}, in {log_path}")
+    if not start < edges["rst_fall"] < start + STROBE:
+        raise SimulationError(f"the integrators left reset at {edges['rst_fall'] * 1e6:.3f} us, not in phase 1 of cycle {release}, in {log_path}")
+
+    return figures | {
+        "settle_cycles": worst,
+        "startup_count": startup_count(worst),
+        "first_cycle": round(edges["rsti_fall"] / PERIOD) - rise_cycle,
+    }
+
+
 # RUN COST
 def rusage_figures(text, cycles, log):
     """Seconds, time points and Newton iterations per cycle from ngspice's rusage all."""
@@ -391,12 +455,12 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clista.converter", description="Whole-converter benches at one signoff corner")
-    parser.add_argument("bench", choices=["tm", "timing", *INPUTS])
+    parser.add_argument("bench", choices=["tm", "timing", "startup", *INPUTS])
     parser.add_argument("--reltol", type=float, help="the timing run's reltol (default: that of conv and tm)")
     parser.add_argument("--cmfb-offset", type=float, metavar="VOLTS",
                         help="convert again with both CMFB storage nodes started this far from 0.75 V, and print the code shift")
     args = parser.parse_args(argv)
-    if args.bench in ("tm", "timing") and args.cmfb_offset is not None:
+    if args.bench in ("tm", "timing", "startup") and args.cmfb_offset is not None:
         parser.error("--cmfb-offset applies to the conversions only")
     if args.bench != "timing" and args.reltol is not None:
         parser.error("--reltol applies to the timing run only")
@@ -404,6 +468,8 @@ def main(argv=None):
         header, netlist, folder = environment()
         if args.bench == "tm":
             figures = tm(header, netlist, folder)
+        elif args.bench == "startup":
+            figures = startup(header, netlist, folder)
         elif args.bench == "timing":
             solver = SOLVER if args.reltol is None else SOLVER | {"reltol": f"{args.reltol:g}"}
             figures = timing(header, netlist, folder, INPUTS["conv"] * VREF, solver)

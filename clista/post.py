@@ -105,3 +105,42 @@ def rank(offsets, seeds):
     if missing:
         raise CodeError(f"no offset for seed {', '.join(map(str, missing))}")
     return sorted(given.items(), key=lambda pair: (-abs(pair[1]), pair[0]))
+
+
+# POWER-UP
+def cycle_samples(text, name, cycles):
+    """The values printed as NAME_c01 to NAME_cNN, one a cycle, in cycle order."""
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise CodeError(f"samples are taken over a whole number of cycles, not {cycles!r}")
+    names = [f"{name}_c{cycle:02d}" for cycle in range(1, cycles + 1)]
+    values = read_values(text, names)
+    return [values[each] for each in names]
+
+
+def settling_cycle(samples, band, settled_band, settled_cycles):
+    """The last cycle, counted from 1, whose sample lies more than band from the last sample, or 0.
+
+    The last settled_cycles samples must lie within settled_band of the last one, since the
+    last sample only stands for the final value when the run has settled by then.
+    """
+    if not 0 < settled_band <= band:
+        raise CodeError(f"the settled band {settled_band!r} must be positive and within the band {band!r}")
+    if not 1 <= settled_cycles < len(samples):
+        raise CodeError(f"{len(samples)} samples cannot show {settled_cycles} settled cycles and a settling")
+    final = samples[-1]
+    tail = [abs(value - final) for value in samples[-settled_cycles:]]
+    if max(tail) > settled_band:
+        raise CodeError(f"still moving {max(tail) * 1e3:.3g} mV in the last {settled_cycles} cycles, "
+                        f"more than {settled_band * 1e3:.3g} mV")
+    outside = [cycle for cycle, value in enumerate(samples, 1) if abs(value - final) > band]
+    return outside[-1] if outside else 0
+
+
+def startup_count(settling):
+    """The next power of two above twice the settling, in cycles."""
+    if isinstance(settling, bool) or not isinstance(settling, int) or settling < 0:
+        raise CodeError(f"a settling is a whole number of cycles, not {settling!r}")
+    count = 1
+    while count <= 2 * settling:
+        count *= 2
+    return count
