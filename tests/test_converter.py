@@ -369,3 +369,91 @@ def test_rusage_no_points_fails():
 def test_timing_cycles_must_be_whole(tmp_path):
     with pytest.raises(CodeError, match="whole number of cycles"):
         converter.timing(tmp_path / "h", tmp_path / "n", tmp_path, 0.75, cycles=2.5)
+
+
+# POWER-UP
+def startup_log(stop, slow=1, release=None, rst_delay=20e-9, drdy=0.0):
+    """What the startup deck prints: OTA slow settles four cycles later than the other."""
+    hold = converter.HOLD_CYCLES
+    release = converter.RAMP_CYCLES + hold + converter.FIRST_CYCLE if release is None else release
+    lines = [f"tran_end = {stop:.10e}"]
+    for ota, (final, ratio) in {1: (1.5, 0.5), 2: (1.52, 0.5)}.items():
+        for cycle in range(1, hold + 1):
+            steps = cycle - 1 - (4 if ota == slow else 0)
+            value = final - 0.45 * ratio ** max(steps, 0)
+            lines.append(f"cm{ota}_c{cycle:02d} = {value:.6e}")
+    lines += [f"rsti_fall = {release * 1e-6 + 1.4e-9:.6e}", f"rst_fall = {release * 1e-6 + rst_delay:.6e}", f"drdy_max = {drdy:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def patch_startup(monkeypatch, **kwargs):
+    def simulate(text, folder, name, stop):
+        (folder / f"{name}.sp").write_text(text)
+        return startup_log(stop, **kwargs)
+
+    patch_simulate(monkeypatch, simulate)
+
+
+@pytest.mark.parametrize("slow", [1, 2])
+def test_startup_known_answer_either_ota_worst(run_folder, monkeypatch, slow):
+    patch_startup(monkeypatch, slow=slow)
+    figures = converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+    # 0.45 V halving each cycle is above 10 mV for six samples, four more for the slow OTA
+    assert figures[f"settle_ota{slow}_cycles"] == 10 and figures[f"settle_ota{3 - slow}_cycles"] == 6
+    assert figures["settle_cycles"] == 10 and figures["startup_count"] == 32
+    assert figures["vocm_ota1_v"] == pytest.approx(1.5) and figures["vocm_ota2_v"] == pytest.approx(1.52)
+    assert figures["first_cycle"] == converter.FIRST_CYCLE
+
+
+def test_startup_deck(run_folder, monkeypatch):
+    patch_startup(monkeypatch)
+    converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+    text = (run_folder / "startup.sp").read_text()
+    rise = converter.RAMP_CYCLES + converter.HOLD_CYCLES
+    stop = rise + converter.FIRST_CYCLE + 1
+    step = converter.SOLVER["tmax"]
+    assert f"tran {step} {stop}u 0 {step}" in text
+    assert f".param tramp=1u trelease={rise}.25u tstep=1" in text
+    assert "meas tran cm1_c01 find cm1 at=1.45u" in text and "meas tran cm2_c40 find cm2 at=40.45u" in text
+    assert "when v(xdut.rst)=1.65 fall=1" in text and "when v(rsti)=0.6 fall=1" in text
+    assert not re.search(r"(?im)^\.(ic|nodeset)\b", text)
+    assert "vdd vdd 0 pwl(0 0 {tramp} {vdd})" in text
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"release": converter.RAMP_CYCLES + converter.HOLD_CYCLES + converter.FIRST_CYCLE + 1}, "RSTI fell at"),
+    ({"release": converter.RAMP_CYCLES + converter.HOLD_CYCLES + converter.FIRST_CYCLE - 1}, "RSTI fell at"),
+    ({"rst_delay": 600e-9}, "not in phase 1"),
+    ({"rst_delay": -10e-9}, "not in phase 1"),
+    ({"drdy": 1.2}, "DRDY rose"),
+])
+def test_startup_wrong_release_fails(run_folder, monkeypatch, kwargs, message):
+    patch_startup(monkeypatch, **kwargs)
+    with pytest.raises(SimulationError, match=message):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+
+
+def test_startup_missing_or_garbled_sample_fails(run_folder, monkeypatch):
+    def simulate(text, folder, name, stop):
+        return startup_log(stop).replace("cm2_c17 = ", "cm2_c17 = x")
+
+    patch_simulate(monkeypatch, simulate)
+    with pytest.raises(CodeError, match="cm2_c17"):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+
+    patch_simulate(monkeypatch, lambda text, folder, name, stop: startup_log(stop).replace("cm1_c40", "cm1_c41"))
+    with pytest.raises(CodeError, match="not printed: cm1_c40"):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+
+
+def test_startup_hold_too_short_fails(run_folder):
+    with pytest.raises(CodeError, match="held"):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder, hold=converter.SETTLED_CYCLES)
+
+
+def test_main_prints_startup_figures(run_folder, monkeypatch, capsys):
+    patch_startup(monkeypatch, slow=2)
+    assert converter.main(["startup"]) == 0
+    out = capsys.readouterr().out
+    assert "settle_ota2_cycles = 10\n" in out and "startup_count = 32\n" in out
+    assert re.search(r"(?m)^vocm_ota1_v = 1\.5$", out)

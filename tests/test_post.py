@@ -3,7 +3,8 @@ import math
 import pytest
 
 from clista.codes import CodeError
-from clista.post import checked_code, code_from_bits, conv_figures, rank, read_values, tm_figures
+from clista.post import (checked_code, code_from_bits, conv_figures, cycle_samples, rank, read_values, settling_cycle, startup_count,
+                         tm_figures)
 
 LOG = """
 Note: something ngspice said
@@ -134,3 +135,85 @@ def test_rank_missing_duplicated_or_garbled_fails(offsets, message):
 def test_rank_without_seeds_fails():
     with pytest.raises(CodeError):
         rank([], [])
+
+
+# POWER-UP
+def rising(cycles=40, start=1.05, final=1.5, ratio=0.5):
+    """A common mode that halves its distance to final every cycle."""
+    return [final - (final - start) * ratio**cycle for cycle in range(cycles)]
+
+
+def test_settling_cycle_known_answer():
+    # 0.45 V * 0.5**k is above 10 mV up to k = 5, the sample of cycle 6
+    assert settling_cycle(rising(), 10e-3, 1e-3, 10) == 6
+    assert settling_cycle(rising(), 20e-3, 1e-3, 10) == 5
+    assert settling_cycle(rising(ratio=0.8), 10e-3, 1e-3, 10) == 18
+
+
+def test_settling_cycle_from_either_side():
+    falling = [3.0 - value for value in rising()]
+    assert settling_cycle(falling, 10e-3, 1e-3, 10) == 6
+    assert settling_cycle(rising(start=1.95), 10e-3, 1e-3, 10) == 6
+
+
+def test_settling_cycle_takes_the_last_excursion():
+    samples = [1.5] * 40
+    samples[2] = 1.3
+    samples[11] = 1.512
+    assert settling_cycle(samples, 10e-3, 1e-3, 10) == 12
+    samples[11] = 1.488
+    assert settling_cycle(samples, 10e-3, 1e-3, 10) == 12
+    assert settling_cycle([1.5] * 40, 10e-3, 1e-3, 10) == 0
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([1.5 + 0.2e-3 * cycle for cycle in range(40)], "still moving 1.8 mV"),
+    (rising(ratio=0.9), "still moving"),
+    (rising(cycles=10), "10 samples"),
+    ([], "0 samples"),
+])
+def test_settling_cycle_unsettled_or_short_fails(samples, message):
+    with pytest.raises(CodeError, match=message):
+        settling_cycle(samples, 10e-3, 1e-3, 10)
+
+
+def test_settling_cycle_bands_must_nest():
+    with pytest.raises(CodeError, match="settled band"):
+        settling_cycle(rising(), 1e-3, 10e-3, 10)
+
+
+def sample_lines(name, values):
+    return "".join(f"{name}_c{cycle:02d}           =  {value:.6e}\n" for cycle, value in enumerate(values, 1))
+
+
+def test_cycle_samples_known_answer():
+    text = sample_lines("cm1", [1.1, 1.3, 1.45]) + sample_lines("cm2", [2.0, 1.6, 1.52])
+    assert cycle_samples(text, "cm1", 3) == pytest.approx([1.1, 1.3, 1.45])
+    assert cycle_samples(text, "cm2", 3) == pytest.approx([2.0, 1.6, 1.52])
+    assert cycle_samples(text, "cm2", 2) == pytest.approx([2.0, 1.6])
+
+
+@pytest.mark.parametrize("text, message", [
+    (sample_lines("cm1", [1.1, 1.3]), "not printed: cm1_c03"),
+    (sample_lines("cm1", [1.1, 1.3, 1.45]).replace("1.300000e+00", "failed"), "cm1_c02 is not a number"),
+    (sample_lines("cm1", [1.1, 1.3, 1.45]) + "cm1_c02 = 1.3\n", "twice"),
+])
+def test_cycle_samples_missing_or_garbled_fails(text, message):
+    with pytest.raises(CodeError, match=message):
+        cycle_samples(text, "cm1", 3)
+
+
+@pytest.mark.parametrize("cycles", [0, -2, 2.0, True])
+def test_cycle_samples_bad_count_fails(cycles):
+    with pytest.raises(CodeError):
+        cycle_samples(sample_lines("cm1", [1.1, 1.3]), "cm1", cycles)
+
+
+def test_startup_count_known_answer():
+    assert [startup_count(settling) for settling in (0, 3, 4, 5, 7, 8, 16)] == [1, 8, 16, 16, 16, 32, 64]
+
+
+@pytest.mark.parametrize("settling", [-1, 4.0, True, None])
+def test_startup_count_bad_settling_fails(settling):
+    with pytest.raises(CodeError):
+        startup_count(settling)
