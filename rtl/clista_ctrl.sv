@@ -19,7 +19,7 @@ module clista_ctrl #(
   output logic        selr
 );
 
-  localparam logic [9:0] STARTUP_LAST = 10'd63;
+  localparam logic [9:0] STARTUP_LAST = 10'd31;
   localparam logic [9:0] RESET_LAST = 10'd1;
 
   typedef enum logic [1:0] {

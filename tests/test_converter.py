@@ -194,11 +194,11 @@ def fake_simulate(codes, current=-210e-6):
             seed = int(re.search(r"(?m)^\.option seed=(\d+) ", (folder / f"header_s{name[6:]}.spice").read_text())[1])
             return log + f"vos1 = {OFFSETS[seed]:e}\nvos2 = {-OFFSETS[seed] / 2:e}\n"
         if name in ("tm01", "tm10"):
-            log += result_lines(1, 325, codes[0], 0b0101) if name == "tm01" else result_lines(1, 325, codes[1], 0b1001)
+            log += result_lines(1, 293, codes[0], 0b0101) if name == "tm01" else result_lines(1, 293, codes[1], 0b1001)
             return log + "vos1 = -4.1e-3\nvos2 = 2.1e-3\nfirst_v1p = 1.52\nfirst_v1n = 1.48\nfirst_v2p = 1.41\nfirst_v2n = 1.45\n"
-        log += result_lines(1, 197, codes[0] if name.endswith("_pos") else codes[1], 0)
+        log += result_lines(1, 165, codes[0] if name.endswith("_pos") else codes[1], 0)
         swing = "v1swing = 1.2\nv2swing = 1.35\n" if name.endswith("_pos") else "v1swing = 1.1\nv2swing = 1.05\n"
-        return log + f"ivdd = {current:e} from= 6.7e-05 to= 1.97e-04\n" + swing
+        return log + f"ivdd = {current:e} from= 3.5e-05 to= 1.65e-04\n" + swing
     return simulate
 
 
@@ -235,6 +235,17 @@ def test_tm_picks_the_largest_offset(run_folder, monkeypatch):
     assert figures["gain_error_pct"] == pytest.approx(0.14706, rel=1e-4)
     assert figures["vos1_mv"] == pytest.approx(-4.1)
     assert figures["vocm1_v"] == pytest.approx(1.5) and figures["vocm2_v"] == pytest.approx(1.43)
+    # 2 synchroniser, 1 idle, 32 start-up and 2 reset cycles, then 256 conversion cycles
+    text = (run_folder / "tm01.sp").read_text()
+    assert "find v1d at=34.45u" in text and "find v(xdut.v1p) at=37.45u" in text
+    assert f"tran {converter.SOLVER['tmax']} 295u 0 " in text
+
+
+def test_first_cycle_follows_the_start_up_count():
+    rtl = (converter.ROOT / "rtl" / "clista_ctrl.sv").read_text()
+    last = re.findall(r"STARTUP_LAST = 10'd(\d+);", rtl)
+    assert last == ["31"] and converter.STARTUP_CYCLES == int(last[0]) + 1
+    assert converter.FIRST_CYCLE == 37
 
 
 def test_rank_deck_times(run_folder, monkeypatch):
@@ -255,7 +266,7 @@ def test_conv_known_answer(run_folder, monkeypatch):
     assert figures["iavg_ua"] == pytest.approx(210)
     assert figures["v2_swing_vref"] == pytest.approx(0.9)
     text = (run_folder / "conv_pos.sp").read_text()
-    assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=67u to=197u" in text
+    assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=35u to=165u" in text
     assert "vin1=-0.75 vin2=-0.75 " in (run_folder / "conv_neg.sp").read_text()
     assert re.search(r"(?m)^option reltol=1e-3 ", text)
 

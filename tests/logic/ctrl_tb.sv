@@ -4,6 +4,7 @@
 module ctrl_tb;
 
   localparam int MAX_EVENTS = 256;
+  localparam int STARTUP_CYCLES = 32;    // integrators held in reset after RSTN or EN
 
   // DUT
   logic        clk = 1'b0;
@@ -240,9 +241,9 @@ module ctrl_tb;
     end
     first = events;
     wait_drdy(200, seen);
-    pass = low_cycle == mark + 69 && seen && events == first + 1 && event_cycle[first] == low_cycle + 128
-      && result_good(first, 4'b0000);
-    report(pass, "start-up after RSTN: 2 release + 64 start-up + 2 reset cycles",
+    pass = low_cycle == mark + 2 + 1 + STARTUP_CYCLES + 2 && seen && events == first + 1
+      && event_cycle[first] == low_cycle + 128 && result_good(first, 4'b0000);
+    report(pass, $sformatf("start-up after RSTN: 2 release + 1 idle + %0d start-up + 2 reset cycles", STARTUP_CYCLES),
       $sformatf("first conversion cycle at %0d after release, %s", low_cycle - mark,
                 outcome(seen, first)));
 
@@ -349,9 +350,10 @@ module ctrl_tb;
     end
     count = events - first;
     wait_drdy(200, seen);
-    pass = reset_clean && count == 0 && low_cycle == mark + 67 && seen && events == first + 1
+    pass = reset_clean && count == 0 && low_cycle == mark + 1 + STARTUP_CYCLES + 2 && seen && events == first + 1
       && event_cycle[first] == low_cycle + 128 && result_good(first, 4'b0000);
-    report(pass, "EN low aborts and holds reset, EN high gives 64 start-up + 2 reset cycles",
+    report(pass, $sformatf("EN low aborts and holds reset, EN high gives 1 idle + %0d start-up + 2 reset cycles",
+      STARTUP_CYCLES),
       $sformatf("first conversion cycle at %0d after EN, %s", low_cycle - mark,
                 outcome(seen, first)));
 
