@@ -101,6 +101,10 @@ xmrsbp VGB RSTB V1N VDD sg13_hv_pmos w=2u l=0.45u
 * has risen, so the straight and crossed switches never conduct together at a turn
 * (break before make). A cross-coupled interlock was tried first and left the
 * operating point of the converter decks without a solution at ss_cold.
+* gate loads by the model's oxide: CHOP and CHOPB about 15 fF each (a NAND and an
+* inverter input); each NAND drives four 4 um PMOS switch gates and an inverter, about
+* 46 fF, and each inverter after it four 2 um NMOS switch gates, about 22 fF, both
+* with the wire load below
 xdsd VDD VSS CHOPB CHOPB_MID hvinv
 xdsl VDD VSS CHOPB_MID CHOPB_LATE hvinv
 xdst VDD VSS CHOPB CHOPB_LATE STRAIGHTB hvnand2
@@ -117,7 +121,8 @@ xota VDD VSS OIP OIN OOP OON VCM IB P1 P1B P2 P2B ota1
 xchout VDD VSS OOP OON V1P V1N STRAIGHT STRAIGHTB CROSSED CROSSEDB chopper
 
 * WIRE LOADS
-* each chopper drive line runs to both choppers, as CHOP did before the drive stage
+* each chopper drive line runs to both choppers, as CHOP did before the drive stage;
+* the drawn CHOP was about 90 fF, about 30 fF of it wire
 xwst STRAIGHT VSS cparasitic c=30f
 xwstb STRAIGHTB VSS cparasitic c=30f
 xwcr CROSSED VSS cparasitic c=30f
