@@ -4,6 +4,8 @@ Chopper drive of int1 at both turns of the chop sign, from the phase-1 latch
 * the choppers pass (0.75 V for the NMOS, 2.25 V for the PMOS), where each switch turns
 * on earliest. break_ns is the time from the moment the old path stops conducting to the
 * moment the new one starts, and overlap_ns the time both conduct, at the worse turn.
+* The latch lines drive the choppers directly: CHOPB is the NMOS gate of the straight
+* path and the PMOS gate of the crossed one, CHOP the other two.
 
 .include $ROOT/spice/int1.spice
 
@@ -70,7 +72,7 @@ xtp tpd tpg tps vdd sg13_hv_pmos w=4u l=0.45u
 
 .control
 option num_threads=1
-save v(chop) v(chopb) v(xint1.straight) v(xint1.straightb) v(xint1.crossed) v(xint1.crossedb) v(tng) v(tpg) i(vtnd) i(vtpd)
+save v(chop) v(chopb) v(tng) v(tpg) i(vtnd) i(vtpd)
 
 * a failed operating point must stop the run, never fall back to a transient one
 optran 1 1 1 0 1u 0
@@ -97,10 +99,10 @@ set thn = "$&vthn"
 set thp = "$&vthp"
 
 * TURN TO CROSSED IN CYCLE 2
-meas tran s_off_n when v(xint1.straight)=$thn fall=1 td=2u
-meas tran s_off_p when v(xint1.straightb)=$thp rise=1 td=2u
-meas tran c_on_n when v(xint1.crossed)=$thn rise=1 td=2u
-meas tran c_on_p when v(xint1.crossedb)=$thp fall=1 td=2u
+meas tran s_off_n when v(chopb)=$thn fall=1 td=2u
+meas tran s_off_p when v(chop)=$thp rise=1 td=2u
+meas tran c_on_n when v(chop)=$thn rise=1 td=2u
+meas tran c_on_p when v(chopb)=$thp fall=1 td=2u
 let s_off = s_off_n
 if s_off_p > s_off
   let s_off = s_off_p
@@ -112,10 +114,10 @@ end
 let break_rise = c_on - s_off
 
 * TURN TO STRAIGHT IN CYCLE 4
-meas tran c_off_n when v(xint1.crossed)=$thn fall=1 td=4u
-meas tran c_off_p when v(xint1.crossedb)=$thp rise=1 td=4u
-meas tran s_on_n when v(xint1.straight)=$thn rise=1 td=4u
-meas tran s_on_p when v(xint1.straightb)=$thp fall=1 td=4u
+meas tran c_off_n when v(chop)=$thn fall=1 td=4u
+meas tran c_off_p when v(chopb)=$thp rise=1 td=4u
+meas tran s_on_n when v(chopb)=$thn rise=1 td=4u
+meas tran s_on_p when v(chop)=$thp fall=1 td=4u
 let c_off = c_off_n
 if c_off_p > c_off
   let c_off = c_off_p

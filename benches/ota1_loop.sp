@@ -14,21 +14,19 @@ vp2 p2 0 {vdd}
 vp2b p2b 0 0
 vrs rs 0 0
 vrsb rsb 0 {vdd}
-vstraight straight 0 {vdd}
-vstraightb straightb 0 0
-vcrossed crossed 0 0
-vcrossedb crossedb 0 {vdd}
+vchop chop 0 0
+vchopb chopb 0 {vdd}
 
 * OTA BETWEEN ITS CHOPPERS
 * vbrk sources break the differential loop at the OTA gates for voltage injection.
-xcin vdd 0 vgp vgn cinp cinn straight straightb crossed crossedb chopper
+xcin vdd 0 vgp vgn cinp cinn chop chopb chopper
 vbrkp inp cinp dc 0 ac 0 pwl(0 0 20n 0 22n 0.6)
 vbrkn inn cinn dc 0 ac 0 pwl(0 0 20n 0 22n -0.6)
 xota vdd 0 inp inn outp outn vcm ib1 p1 p1b p2 p2b ota1
 * vbrk step the gates apart in the transient, and vmeas read the output current while it slews
 vmeasp outp outpc 0
 vmeasn outn outnc 0
-xcout vdd 0 outpc outnc vop von straight straightb crossed crossedb chopper
+xcout vdd 0 outpc outnc vop von chop chopb chopper
 
 * FEEDBACK CAPACITORS AND RESET SWITCHES
 xcfa vop vgn cap_cmim w=51.6u l=51.6u

@@ -14,18 +14,16 @@ vp2 p2 0 {vdd}
 vp2b p2b 0 0
 vrs rs 0 0
 vrsb rsb 0 {vdd}
-vstraight straight 0 {vdd}
-vstraightb straightb 0 0
-vcrossed crossed 0 0
-vcrossedb crossedb 0 {vdd}
+vchop chop 0 0
+vchopb chopb 0 {vdd}
 
 * OTA BETWEEN ITS CHOPPERS
 * vbrk sources break the differential loop at the OTA gates for voltage injection.
-xcin vdd 0 vgp vgn cinp cinn straight straightb crossed crossedb chopper
+xcin vdd 0 vgp vgn cinp cinn chop chopb chopper
 vbrkp inp cinp dc 0 ac 0
 vbrkn inn cinn dc 0 ac 0
 xota vdd 0 inp inn outp outn vcm ib2 p1 p1b p2 p2b ota2
-xcout vdd 0 outp outn vop von straight straightb crossed crossedb chopper
+xcout vdd 0 outp outn vop von chop chopb chopper
 
 * FEEDBACK CAPACITORS AND RESET SWITCHES
 xcfa vop vgn cap_cmim w=18.2u l=18.2u

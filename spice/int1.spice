@@ -95,38 +95,13 @@ xmrsap VGA RSTB V1P VDD sg13_hv_pmos w=2u l=0.45u
 xmrsbn VGB RST V1N VSS sg13_hv_nmos w=1u l=0.45u
 xmrsbp VGB RSTB V1N VDD sg13_hv_pmos w=2u l=0.45u
 
-* CHOPPER DRIVE
-* Each chopper path has its own gate pair. A NAND of its select line and the same line
-* two inverters later turns the path off as soon as the line falls and on only after it
-* has risen, so the straight and crossed switches never conduct together at a turn
-* (break before make). A cross-coupled interlock was tried first and left the
-* operating point of the converter decks without a solution at ss_cold.
-* gate loads by the model's oxide: CHOP and CHOPB about 15 fF each (a NAND and an
-* inverter input); each NAND drives four 4 um PMOS switch gates and an inverter, about
-* 46 fF, and each inverter after it four 2 um NMOS switch gates, about 22 fF, both
-* with the wire load below
-xdsd VDD VSS CHOPB CHOPB_MID hvinv
-xdsl VDD VSS CHOPB_MID CHOPB_LATE hvinv
-xdst VDD VSS CHOPB CHOPB_LATE STRAIGHTB hvnand2
-xdsti VDD VSS STRAIGHTB STRAIGHT hvinv
-xdcd VDD VSS CHOP CHOP_MID hvinv
-xdcl VDD VSS CHOP_MID CHOP_LATE hvinv
-xdcr VDD VSS CHOP CHOP_LATE CROSSEDB hvnand2
-xdcri VDD VSS CROSSEDB CROSSED hvinv
-
 * CHOPPED OTA
 * straight: VGA on the inverting input, whose output OOP drives V1P through Cf
-xchin VDD VSS VGB VGA OIP OIN STRAIGHT STRAIGHTB CROSSED CROSSEDB chopper
+xchin VDD VSS VGB VGA OIP OIN CHOP CHOPB chopper
 xota VDD VSS OIP OIN OOP OON VCM IB P1 P1B P2 P2B ota1
-xchout VDD VSS OOP OON V1P V1N STRAIGHT STRAIGHTB CROSSED CROSSEDB chopper
+xchout VDD VSS OOP OON V1P V1N CHOP CHOPB chopper
 
 * WIRE LOADS
-* each chopper drive line runs to both choppers, as CHOP did before the drive stage;
-* the drawn CHOP was about 90 fF, about 30 fF of it wire
-xwst STRAIGHT VSS cparasitic c=30f
-xwstb STRAIGHTB VSS cparasitic c=30f
-xwcr CROSSED VSS cparasitic c=30f
-xwcrb CROSSEDB VSS cparasitic c=30f
 xwga VGA VSS cparasitic c=30f
 xwgb VGB VSS cparasitic c=30f
 xwoip OIP VSS cparasitic c=10f

@@ -32,32 +32,12 @@ xmrsap VGA RSTB V2P VDD sg13_hv_pmos w=2u l=0.45u
 xmrsbn VGB RST V2N VSS sg13_hv_nmos w=1u l=0.45u
 xmrsbp VGB RSTB V2N VDD sg13_hv_pmos w=2u l=0.45u
 
-* CHOPPER DRIVE
-* Each chopper path has its own gate pair. A NAND of its select line and the same line
-* two inverters later turns the path off as soon as the line falls and on only after it
-* has risen, so the straight and crossed switches never conduct together at a turn
-* (break before make). A cross-coupled interlock was tried first and left the
-* operating point of the converter decks without a solution at ss_cold.
-xdsd VDD VSS CHOPB CHOPB_MID hvinv
-xdsl VDD VSS CHOPB_MID CHOPB_LATE hvinv
-xdst VDD VSS CHOPB CHOPB_LATE STRAIGHTB hvnand2
-xdsti VDD VSS STRAIGHTB STRAIGHT hvinv
-xdcd VDD VSS CHOP CHOP_MID hvinv
-xdcl VDD VSS CHOP_MID CHOP_LATE hvinv
-xdcr VDD VSS CHOP CHOP_LATE CROSSEDB hvnand2
-xdcri VDD VSS CROSSEDB CROSSED hvinv
-
 * CHOPPED OTA
-xchin VDD VSS VGB VGA OIP OIN STRAIGHT STRAIGHTB CROSSED CROSSEDB chopper
+xchin VDD VSS VGB VGA OIP OIN CHOP CHOPB chopper
 xota VDD VSS OIP OIN OOP OON VCM IB P1 P1B P2 P2B ota2
-xchout VDD VSS OOP OON V2P V2N STRAIGHT STRAIGHTB CROSSED CROSSEDB chopper
+xchout VDD VSS OOP OON V2P V2N CHOP CHOPB chopper
 
 * WIRE LOADS
-* each chopper drive line runs to both choppers, as CHOP did before the drive stage
-xwst STRAIGHT VSS cparasitic c=15f
-xwstb STRAIGHTB VSS cparasitic c=15f
-xwcr CROSSED VSS cparasitic c=15f
-xwcrb CROSSEDB VSS cparasitic c=15f
 xwga VGA VSS cparasitic c=15f
 xwgb VGB VSS cparasitic c=15f
 xwv2p V2P VSS cparasitic c=30f

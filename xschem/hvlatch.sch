@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 20 290 0 1 {name=l23 lab=Q}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=VDD}
-T {loses to the write path at the worst point. Its heaviest load is RSTB, four 2 um reset PMOS gates in int1 and int2 (about 21 fF by the model's oxide) and the route; a chop latch drives only its integrator's chopper drive stage, a NAND and an inverter input (about 15 fF) and the route. lvl checks the latch with 30 fF on each output.} 40 300 0 0 0.2 0.2 {}
+T {loses to the write path at the worst point. As a chop latch each output drives the switch gates of both choppers of its integrator, four 4 um PMOS and four 2 um NMOS, about 63 fF by the model's oxide, about 90 fF drawn with the route in int1; lvl checks only 30 fF. Its slow rise makes the chopper paths overlap at a turn (the note on the chopper overlap).} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=M7 l=0.7u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l26 lab=Q}
