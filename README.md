@@ -84,13 +84,14 @@ The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, 7.8 t
 | `make tm CORNER=tt` | The 20-seed ranking of the in-situ ota1 offset, then TM = 01 and TM = 10 at N = 256 at the worst seed (rows offset, gain_error) |
 | `make conv-edge CORNER=tt` | Whole converter at +-0.572 Vref, where the integrators swing furthest |
 | `make cmfb-start` | conv at tt, then again with both CMFB storage nodes started 0.3 V off (design review R5) |
+| `make startup CORNER=ss_cold` | Power-up from 0 V with a 1 us supply ramp: the cycles that each OTA's output common mode takes to come within 10 mV of its final value, then the cycle in which the controller releases the integrators |
 | `make conv-timing CORNER=tt` | The first 20 cycles of the conv deck with `rusage all`: seconds, time points and Newton iterations a cycle at the settings of conv and tm, and at reltol 1e-4 |
 | `make timing CORNER=tt MAXSTEP=20n RTOL=1e-3` | 32 cycles of the closed loop without the controller, with `rusage all` |
 | `make step-check CORNER=tt MAXSTEP=20n RTOL=1e-3` | The same 32 cycles at the 2 ns reference and at the setting under test, compared strobe by strobe |
 | `make crossed` | Every block bench at six crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`), outside CI |
 | `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
 
-conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb, conv_step and the timing runs are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
+conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb, conv_step, startup and the timing runs are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
 
 `python3 -m clista.screen CODE01 CODE10` is the production screen: it turns the two test-mode codes at N = 256 into offset, gain error and a pass or fail against 400 uV and 0.1 %.
 
