@@ -12,7 +12,7 @@ Each latch output drives four 4 um PMOS and four 2 um NMOS switch gates, about 6
 
 benches/chop_drive.sp drives int1's CHOP and CHOPB from a phase-1 latch, as at the top level, and turns the chop sign in cycle 2 and back in cycle 4. A path counts as conducting while its NMOS gate is above the NMOS switch threshold or its PMOS gate below the PMOS one. The thresholds are found in the same run as the gate voltage at which a chopper switch conducts 100 nA at 100 mV (1 Mohm), with its channel at the end of the output span where it turns on first (0.75 V for the NMOS, 2.25 V for the PMOS). overlap_ns is the time both paths conduct at the worse of the two turns, and break_ns its negative. The schematic has no wire load on CHOP, so the drawn overlap is longer.
 
-Schematic, `signoff sim signoff/clista.toml chop_drive` (for the present drive, in a scratch copy of the deck until it was committed), 2026-12-21:
+Schematic, `signoff sim signoff/clista.toml chop_drive` on a scratch copy of the deck with the present drive, 2026-12-21. The committed bench gave the same 0.77 ns at tt (commit 7c518d0).
 
 | Corner | NMOS threshold | PMOS threshold | Overlap |
 |---|---|---|---|
@@ -25,7 +25,7 @@ Schematic, `signoff sim signoff/clista.toml chop_drive` (for the present drive, 
 Both gave each chopper path its own gate pair (chopper pins STRAIGHT, STRAIGHTB, CROSSED and CROSSEDB), made in int1 and int2 from CHOP and CHOPB by hvnand2 and hvinv cells, with an estimated 30 fF of wire on each new line in int1. Neither is in the design now.
 
 - Interlock: each NAND of a select line turned its path on only after the other path's NMOS gate had fallen through an inverter. It broke before making by 0.31 ns at tt and 0.30 ns at ff_hot, but the operating point of the conv deck at ss_cold found no solution (gmin and source stepping failed), nor did that of chop_drive.
-- Delay: each path's NAND took its select line and the same line two inverters later, so a path turned off one gate delay after its line fell and on two inverter delays after its line rose (commit 9573ba5). It broke before making by 0.43 ns at tt, 0.47 ns at ss_cold and 0.43 ns at ff_hot, with no overlap. The operating point of the conv deck at ss_cold was found. The power-up run (bench startup at ss_cold), however, stopped with "timestep too small" at 0.784 us, in the supply ramp. A 1.5 us copy of that deck stopped at the same time, and the same copy with the present chopper and int1 ran through, so the stall comes from the stage. Its cause was not found, and the stage was taken out again.
+- Delay: each path's NAND took its select line and the same line two inverters later, so a path turned off one gate delay after its line fell and on two inverter delays after its line rose (commit 9573ba5). It broke before making by 0.43 ns at tt, 0.47 ns at ss_cold and 0.43 ns at ff_hot, with no overlap. The operating point of the conv deck at ss_cold was found. The power-up run (bench startup at ss_cold), however, stopped with "timestep too small" at 0.784 us, in the supply ramp. A 1.5 us copy of that deck stopped at the same time, and the same copy with the present chopper and int1 ran through. With a 10 ns maximum step, or at reltol 1e-4, the copy with the stage ran through as well, so this is a Newton stall of the kind in the note "Converter transient stops at random", which the stage brings out at the converter decks' settings (20 ns, reltol 1e-3). The stage was taken out again.
 
 int1_offset at tt with nominal models (`--samples 0`, schematic) read:
 
@@ -39,4 +39,4 @@ Removing the overlap therefore did not reduce the jump at a turn with v1 at zero
 
 ## Still open
 
-A drive stage must also run through the power-up ramp at every corner before it goes back in. When it does, the drawing of int1 needs the stage's cells next to its choppers and four drive lines to both choppers instead of two.
+A drive stage must also run through the power-up ramp and the converter decks at every corner, at their solver settings, before it goes back in. When it does, the drawing of int1 needs the stage's cells next to its choppers and four drive lines to both choppers instead of two.
