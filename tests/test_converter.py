@@ -219,11 +219,11 @@ def fake_simulate(codes, current=-210e-6):
             seed = int(re.search(r"(?m)^\.option seed=(\d+) ", (folder / f"header_s{name[6:]}.spice").read_text())[1])
             return log + f"vos1 = {OFFSETS[seed]:e}\nvos2 = {-OFFSETS[seed] / 2:e}\n"
         if name in ("tm01", "tm10"):
-            log += result_lines(1, 325, codes[0], 0b0101) if name == "tm01" else result_lines(1, 325, codes[1], 0b1001)
+            log += result_lines(1, 293, codes[0], 0b0101) if name == "tm01" else result_lines(1, 293, codes[1], 0b1001)
             return log + "vos1 = -4.1e-3\nvos2 = 2.1e-3\nfirst_v1p = 1.52\nfirst_v1n = 1.48\nfirst_v2p = 1.41\nfirst_v2n = 1.45\n"
-        log += result_lines(1, 197, codes[0] if name.endswith("_pos") else codes[1], 0)
+        log += result_lines(1, 165, codes[0] if name.endswith("_pos") else codes[1], 0)
         swing = "v1swing = 1.2\nv2swing = 1.35\n" if name.endswith("_pos") else "v1swing = 1.1\nv2swing = 1.05\n"
-        return log + f"ivdd = {current:e} from= 6.7e-05 to= 1.97e-04\n" + swing
+        return log + f"ivdd = {current:e} from= 3.5e-05 to= 1.65e-04\n" + swing
     return simulate
 
 
@@ -260,6 +260,17 @@ def test_tm_picks_the_largest_offset(run_folder, monkeypatch):
     assert figures["gain_error_pct"] == pytest.approx(0.14706, rel=1e-4)
     assert figures["vos1_mv"] == pytest.approx(-4.1)
     assert figures["vocm1_v"] == pytest.approx(1.5) and figures["vocm2_v"] == pytest.approx(1.43)
+    # 2 synchroniser, 1 idle, 32 start-up and 2 reset cycles, then 256 conversion cycles
+    text = (run_folder / "tm01.sp").read_text()
+    assert "find v1d at=34.45u" in text and "find v(xdut.v1p) at=37.45u" in text
+    assert f"tran {converter.SOLVER['tmax']} 295u 0 " in text
+
+
+def test_first_cycle_follows_the_start_up_count():
+    rtl = (converter.ROOT / "rtl" / "clista_ctrl.sv").read_text()
+    last = re.findall(r"STARTUP_LAST = 10'd(\d+);", rtl)
+    assert last == ["31"] and converter.STARTUP_CYCLES == int(last[0]) + 1
+    assert converter.FIRST_CYCLE == 37
 
 
 def test_rank_deck_times(run_folder, monkeypatch):
@@ -280,7 +291,7 @@ def test_conv_known_answer(run_folder, monkeypatch):
     assert figures["iavg_ua"] == pytest.approx(210)
     assert figures["v2_swing_vref"] == pytest.approx(0.9)
     text = (run_folder / "conv_pos.sp").read_text()
-    assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=67u to=197u" in text
+    assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=35u to=165u" in text
     assert "vin1=-0.75 vin2=-0.75 " in (run_folder / "conv_neg.sp").read_text()
     assert re.search(r"(?m)^option reltol=1e-3 ", text)
 
@@ -394,3 +405,91 @@ def test_rusage_no_points_fails():
 def test_timing_cycles_must_be_whole(tmp_path):
     with pytest.raises(CodeError, match="whole number of cycles"):
         converter.timing(tmp_path / "h", tmp_path / "n", tmp_path, 0.75, cycles=2.5)
+
+
+# POWER-UP
+def startup_log(stop, slow=1, release=None, rst_delay=20e-9, drdy=0.0):
+    """What the startup deck prints: OTA slow settles four cycles later than the other."""
+    hold = converter.HOLD_CYCLES
+    release = converter.RAMP_CYCLES + hold + converter.FIRST_CYCLE if release is None else release
+    lines = [f"tran_end = {stop:.10e}"]
+    for ota, (final, ratio) in {1: (1.5, 0.5), 2: (1.52, 0.5)}.items():
+        for cycle in range(1, hold + 1):
+            steps = cycle - 1 - (4 if ota == slow else 0)
+            value = final - 0.45 * ratio ** max(steps, 0)
+            lines.append(f"cm{ota}_c{cycle:02d} = {value:.6e}")
+    lines += [f"rsti_fall = {release * 1e-6 + 1.4e-9:.6e}", f"rst_fall = {release * 1e-6 + rst_delay:.6e}", f"drdy_max = {drdy:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def patch_startup(monkeypatch, **kwargs):
+    def simulate(text, folder, name, stop):
+        (folder / f"{name}.sp").write_text(text)
+        return startup_log(stop, **kwargs)
+
+    patch_simulate(monkeypatch, simulate)
+
+
+@pytest.mark.parametrize("slow", [1, 2])
+def test_startup_known_answer_either_ota_worst(run_folder, monkeypatch, slow):
+    patch_startup(monkeypatch, slow=slow)
+    figures = converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+    # 0.45 V halving each cycle is above 10 mV for six samples, four more for the slow OTA
+    assert figures[f"settle_ota{slow}_cycles"] == 10 and figures[f"settle_ota{3 - slow}_cycles"] == 6
+    assert figures["settle_cycles"] == 10 and figures["startup_count"] == 32
+    assert figures["vocm_ota1_v"] == pytest.approx(1.5) and figures["vocm_ota2_v"] == pytest.approx(1.52)
+    assert figures["first_cycle"] == converter.FIRST_CYCLE
+
+
+def test_startup_deck(run_folder, monkeypatch):
+    patch_startup(monkeypatch)
+    converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+    text = (run_folder / "startup.sp").read_text()
+    rise = converter.RAMP_CYCLES + converter.HOLD_CYCLES
+    stop = rise + converter.FIRST_CYCLE + 1
+    step = converter.SOLVER["tmax"]
+    assert f"tran {step} {stop}u 0 {step}" in text
+    assert f".param tramp=1u trelease={rise}.25u tstep=1" in text
+    assert "meas tran cm1_c01 find cm1 at=1.45u" in text and "meas tran cm2_c40 find cm2 at=40.45u" in text
+    assert "when v(xdut.rst)=1.65 fall=1" in text and "when v(rsti)=0.6 fall=1" in text
+    assert not re.search(r"(?im)^\.(ic|nodeset)\b", text)
+    assert "vdd vdd 0 pwl(0 0 {tramp} {vdd})" in text
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"release": converter.RAMP_CYCLES + converter.HOLD_CYCLES + converter.FIRST_CYCLE + 1}, "RSTI fell at"),
+    ({"release": converter.RAMP_CYCLES + converter.HOLD_CYCLES + converter.FIRST_CYCLE - 1}, "RSTI fell at"),
+    ({"rst_delay": 600e-9}, "not in phase 1"),
+    ({"rst_delay": -10e-9}, "not in phase 1"),
+    ({"drdy": 1.2}, "DRDY rose"),
+])
+def test_startup_wrong_release_fails(run_folder, monkeypatch, kwargs, message):
+    patch_startup(monkeypatch, **kwargs)
+    with pytest.raises(SimulationError, match=message):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+
+
+def test_startup_missing_or_garbled_sample_fails(run_folder, monkeypatch):
+    def simulate(text, folder, name, stop):
+        return startup_log(stop).replace("cm2_c17 = ", "cm2_c17 = x")
+
+    patch_simulate(monkeypatch, simulate)
+    with pytest.raises(CodeError, match="cm2_c17"):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+
+    patch_simulate(monkeypatch, lambda text, folder, name, stop: startup_log(stop).replace("cm1_c40", "cm1_c41"))
+    with pytest.raises(CodeError, match="not printed: cm1_c40"):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder)
+
+
+def test_startup_hold_too_short_fails(run_folder):
+    with pytest.raises(CodeError, match="held"):
+        converter.startup(run_folder / "header.spice", run_folder / "cells.spice", run_folder, hold=converter.SETTLED_CYCLES)
+
+
+def test_main_prints_startup_figures(run_folder, monkeypatch, capsys):
+    patch_startup(monkeypatch, slow=2)
+    assert converter.main(["startup"]) == 0
+    out = capsys.readouterr().out
+    assert "settle_ota2_cycles = 10\n" in out and "startup_count = 32\n" in out
+    assert re.search(r"(?m)^vocm_ota1_v = 1\.5$", out)
