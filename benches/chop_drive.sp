@@ -7,7 +7,6 @@ Chopper drive of int1 at both turns of the chop sign, from the phase-1 latch
 * The latch lines drive the choppers directly: CHOPB is the NMOS gate of the straight
 * path and the PMOS gate of the crossed one, CHOP the other two.
 
-.include $ROOT/spice/int1.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -67,7 +66,11 @@ xtp tpd tpg tps vdd sg13_hv_pmos w=4u l=0.45u
 * the non-overlap loop of clkgen needs its state at t = 0, when CK is low
 .nodeset v(p1d)=0 v(p2d)={vdd}
 .nodeset v(xbias.nb)=0.75 v(xbias.pb)=2.4
-.ic v(xint1.xota.cmc)=0.75 v(chop)=0 v(chopb)={vdd}
+* int1's node is xota_cmc in its extraction and xota.cmc in the schematic (--schematic); ngspice skips the absent
+* one, which must stand alone on its line to parse
+.ic v(xint1.xota_cmc)=0.75
+.ic v(xint1.xota.cmc)=0.75
+.ic v(chop)=0 v(chopb)={vdd}
 .option rshunt=1e13
 
 .control
