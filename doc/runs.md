@@ -1,6 +1,6 @@
 # Converter runs
 
-Every run here is of the schematic, one ngspice thread a run, on the 8-core development machine while other runs shared it. tm and conv are command benches of `signoff/clista.toml` and run in CI; conv_edge, conv_cmfb and conv_step are in `benches/long.toml` and run by make target. The settings of the converter runs are the table SOLVER in `clista/converter.py`. int1 is drawn, but its extracted netlist is not yet in these benches.
+Every run here is of the schematic unless it names the extracted int1, one ngspice thread a run, on the 8-core development machine while other runs shared it. tm and conv are command benches of `signoff/clista.toml` and run in CI; conv_edge, conv_cmfb and conv_step are in `benches/long.toml` and run by make target. The settings of the converter runs are the table SOLVER in `clista/converter.py`. From commit 27403b1 on, every bench that holds int1 simulates its lean extraction (the note "Lean extraction of int1").
 
 ## Whole conversions
 
@@ -52,6 +52,14 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | conv at tt | 2026-12-20 | 63ce1e8 (NMOS servo only) | ran through in 33 minutes: codes 6096 and 2032, code error 0 LSB, 142.2 uA from VDD, v1 swings 1.30 Vref |
 | conv at ff_hot | 2026-12-20 | de929f2 | ran through in 29 minutes: codes 6096 and 2032, code error 0 LSB, 188.3 uA from VDD, v1 swings 1.41 Vref |
 | tm at ss_cold | 2026-12-20 | de929f2 | ran through in 50 minutes: seed 10 still has the largest in-situ ota1 offset (-4.20 mV, against -6.66 mV with the earlier OTAs); codes 16320 and 24478, offset 0 uV, gain error -0.025 %; in-situ offsets -4.16 mV (ota1) and -7.89 mV (ota2) |
+
+## With the extracted int1
+
+`signoff sim signoff/clista.toml`, int1 as its lean extraction (capacitance only) at the drawing of commit 27403b1, before the coupling repair, start-up count 64, with seven to ten other ngspice runs sharing the machine. These runs test design review R18 and R19 on the converter.
+
+| Run | Date | Commit | Result |
+|---|---|---|---|
+| conv at tt | 2026-12-21 | 27403b1 | ran through in 70 minutes (199 cycles, 21 s a cycle): codes 6097 and 2033 against the ideal 6096 and 2032, so both inputs read one count high, an offset of about 0.25 LSB (code error 0.252 LSB); 143.7 uA from VDD; v1 swings 1.31 Vref, v2 0.66 Vref |
 
 ## Power-up and the start-up count
 
