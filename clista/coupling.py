@@ -16,7 +16,8 @@ TWINS = {
 TWIN_PREFIXES = {"XBAP_": "XBAN_", "XBBP_": "XBBN_"}
 GROUNDS = {"VSS", "0", "GND"}
 SUPPLIES = {"VDD", "VCM", "IB"}
-BIAS = ["XOTA_BPC", "XOTA_BNC", "XOTA_BN", "XOTA_GA", "XOTA_VR", "XOTA_FR", "XOTA_FS", "XOTA_XR", "XOTA_TA"]
+SERVO = ["XOTA_BPC", "XOTA_BNC"]
+BIAS = SERVO + ["XOTA_BN", "XOTA_GA", "XOTA_VR", "XOTA_FR", "XOTA_FS", "XOTA_XR", "XOTA_TA"]
 FOLDING = ("XOTA_XP", "XOTA_XN")
 REQUIRED = {"BP", "BN", "VGA", "VGB", "OOP", "OON", "XOTA_BPC", "XOTA_BNC", "XOTA_XP", "XOTA_XN", "VSS"}
 
@@ -169,8 +170,12 @@ def ground_cases(couplings):
 
 def bias_cases(couplings):
     high, low = OUTPUTS
-    for net in BIAS:
+    for net in SERVO:
         yield (f"{net} from {high}/{low}", between(couplings, high, net), between(couplings, low, net))
+
+
+def folding_cases(couplings):
+    high, low = OUTPUTS
     inner, outer = FOLDING
     yield (f"{high} on {inner} against {low} on {outer}", between(couplings, high, inner), between(couplings, low, outer))
     yield (f"{high} on {outer} against {low} on {inner}", between(couplings, high, outer), between(couplings, low, inner))
@@ -183,6 +188,7 @@ def figures(couplings):
         "twin_pair_diff_ff": worst(twin_cases(couplings)),
         "ground_pair_diff_ff": worst(ground_cases(couplings)),
         "bias_output_diff_ff": worst(bias_cases(couplings)),
+        "folding_output_diff_ff": worst(folding_cases(couplings)),
     }
 
 

@@ -34,6 +34,8 @@ WELL_GAP = 3.6     # between NWells on different nets (NW.b1 and the PCell's 0.6
 TIE_EVERY = 12.0
 UNIT_X = 21.0   # pitch of the capacitor slots; the row pitch follows the tracks between rows
 SUMMING = {'BP', 'BN', 'VGA', 'VGB', 'OIP', 'OIN'}   # charge put on these nets ends on Cf1
+OUTPUT = {'OOP', 'OON', 'xota.BPC', 'xota.BNC', 'xota.XP', 'xota.XN'}   # ota1's outputs and what they must not kick
+TWINS = [('OOP', 'OON'), ('xota.XP', 'xota.XN')]
 
 
 # NETLIST
@@ -357,8 +359,10 @@ def cap_slots(devices):
     small = [d for d in extras if d['w'] < UNIT_X - 2.0]
     for column, device in enumerate(small):
         slots[(0, column)] = device
-    for column, device in enumerate((d for d in extras if d not in small), 14):
+    column = 14
+    for device in (d for d in extras if d not in small):
         slots[(0, column)] = device
+        column += math.ceil((device['w'] + 3.0) / UNIT_X)
     return slots
 
 
@@ -367,16 +371,16 @@ def draw_caps(drawing, slots, y_base, pitch, gaps):
         x = column * UNIT_X
         y = y_base + row * pitch
         drawing.pcell('cmim', {'w': '%.2fu' % device['w'], 'l': '%.2fu' % device['l']}, x, y)
-        side = device['w']
+        width, height = device['w'], device['l']
         # bottom plate: an M5 strip down into the gap below
-        gaps[row].add(device['bottom'], x + side - 1.5, ('down', y - 0.6))
+        gaps[row].add(device['bottom'], x + width - 1.5, ('down', y - 0.6))
         # Top plate: a TopMetal1 tab onto an M5 island in the gap above. A plate taller than a
-        # slot has its tab beyond the next gap, so its strip goes on to the one after.
+        # slot has its tab beyond the gaps that it covers, so its strip goes on to the next one.
         tx = x + 2.5
-        above = row + (2 if side > 19.0 else 1)
-        drawing.box('TopMetal1', tx - 0.82, y + side - 0.4, tx + 0.82, y + side + 1.9)
-        drawing.box('TopVia1', tx - 0.21, y + side + 1.06, tx + 0.21, y + side + 1.48)
-        gaps[above].add(device['top'], tx, ('up', y + side + 0.96))
+        above = row + 1 + math.ceil((height - 18.8) / pitch)
+        drawing.box('TopMetal1', tx - 0.82, y + height - 0.4, tx + 0.82, y + height + 1.9)
+        drawing.box('TopVia1', tx - 0.21, y + height + 1.06, tx + 0.21, y + height + 1.48)
+        gaps[above].add(device['top'], tx, ('up', y + height + 0.96))
 
 
 def draw_cap_strips(drawing, gap):
@@ -394,9 +398,14 @@ def draw_cap_strips(drawing, gap):
 # ROUTING
 
 def span(channel, net, risers):
-    xs = [x for n, x, _ in channel.taps if n == net]
-    if net in risers:
-        xs.append(risers[net])
+    # Both halves of a differential net run over the same length, so that each has the
+    # same ground capacitance and passes the same neighbours.
+    names = {net}
+    for first, second in TWINS:
+        if net in (first, second) and first in channel.nets() and second in channel.nets():
+            names = {first, second}
+    xs = [x for n, x, _ in channel.taps if n in names]
+    xs += [risers[n] for n in names if n in risers]
     return min(xs), max(xs)
 
 
@@ -417,7 +426,7 @@ def assign_tracks(channels, risers):
             order = [n for n in order if n not in channel.tracks]
         for net in order:
             start, end = span(channel, net, risers)
-            quiet = net in SUMMING
+            quiet = net in SUMMING or net in OUTPUT
 
             def clashes(index, guarded):
                 if not 0 <= index < len(rows):
@@ -452,10 +461,10 @@ def place_risers(channels, gaps, ports, forbidden):
     nets += [p for p in ports if p not in nets]
     taken = set()
     risers = {}
-    for net in sorted(nets, key=lambda n: (n not in SUMMING, -len(terminals.get(n, [])))):
+    for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in OUTPUT, -len(terminals.get(n, [])))):
         xs = sorted(terminals.get(net, [0.0]))
         target = round(xs[len(xs) // 2] / TRACK)
-        guard = 6 if net in SUMMING else 0
+        guard = 6 if net in SUMMING else 3 if net in OUTPUT else 0
         capped = any(net in g.nets() for g in gaps)
         for step in range(4000):
             slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
@@ -475,9 +484,7 @@ def place_risers(channels, gaps, ports, forbidden):
 def draw_channel(drawing, channel, risers):
     for net in channel.nets():
         yt = channel.track_y(net)
-        xs = [x for n, x, _ in channel.taps if n == net]
-        if net in risers:
-            xs.append(risers[net])
+        xs = span(channel, net, risers)
         # Tracks are as wide as the via pads, so that two pads leave no notch, and long
         # enough for M3.d.
         x0, x1 = min(xs) - 0.145, max(xs) + 0.145

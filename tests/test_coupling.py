@@ -62,7 +62,22 @@ def test_ground_adds_couplings_to_quiet_nets():
 def test_bias_output_known_answer():
     difference, label, _, _ = figure(netlist(), "bias_output_diff_ff")
     assert difference == pytest.approx(48.4e-15)
-    assert label.startswith("XOTA_BPC")
+    assert label == "XOTA_BPC from OOP/OON"
+
+
+def test_bias_output_in_both_orders():
+    swapped = netlist().replace("oop xota_bpc 51f", "oop xota_bpc 2f").replace("oon xota_bnc 6.5f", "oon xota_bnc 9f")
+    difference, label, first, second = figure(swapped, "bias_output_diff_ff")
+    assert label == "XOTA_BNC from OOP/OON" and second > first
+    assert difference == pytest.approx(3e-15)
+
+
+def test_folding_output_pairs_each_output_with_its_own_side():
+    assert figure(netlist(), "folding_output_diff_ff")[0] == 0.0
+    crossed = netlist().replace("oon xota_xn 1f", "oon xota_xp 1f")
+    difference, label, _, _ = figure(crossed, "folding_output_diff_ff")
+    assert difference == pytest.approx(1e-15)
+    assert label == "OOP on XOTA_XP against OON on XOTA_XN"
 
 
 # BOTH ORDERS

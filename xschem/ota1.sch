@@ -299,3 +299,11 @@ C {sg13g2_pr/rhigh.sym} 1200 1980 0 0 {name=R7 w=0.5u l=127u model=rhigh body=VS
 C {lab_pin.sym} 1200 1950 0 1 {name=l193 lab=FS}
 C {lab_pin.sym} 1200 2010 0 1 {name=l194 lab=VSS}
 T {matches R5} 1180 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=C9 model=cap_cmim w=100u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 1 {name=l195 lab=BPC}
+C {lab_pin.sym} 0 2230 0 1 {name=l196 lab=VDD}
+T {7.8 pF bypass, so a 1.1 V output step through 7 fF more coupling from one output moves BPC by under 1 mV} -20 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=C10 model=cap_cmim w=100u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2170 0 1 {name=l197 lab=BNC}
+C {lab_pin.sym} 200 2230 0 1 {name=l198 lab=VSS}
+T {as C9, for BNC} 180 2250 0 0 0.2 0.2 {}
