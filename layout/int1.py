@@ -418,10 +418,12 @@ def assign_tracks(channels, risers):
         if channel.metal == 'Metal5':
             # Between capacitor rows the summing nodes take the lowest tracks, nearest the
             # top plates that they serve, in an order that couples each side only to itself
-            # and VGA to VGB. VSS runs between them and the bottom plates.
+            # and VGA to VGB. VSS runs between them and the bottom plates, a free track away
+            # from BN, so that BN has no more capacitance to ground than BP.
             summing = [n for n in ('BP', 'VGA', 'VGB', 'BN') if n in order]
-            for index, net in enumerate(summing + ['VSS'] * ('VSS' in order)):
-                channel.tracks[net] = index
+            for index, net in enumerate(summing + ['', 'VSS'] * ('VSS' in order)):
+                if net:
+                    channel.tracks[net] = index
                 rows.append([(-1e9, 1e9, False)])
             order = [n for n in order if n not in channel.tracks]
         for net in order:
@@ -464,7 +466,7 @@ def place_risers(channels, gaps, ports, forbidden):
     for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in OUTPUT, -len(terminals.get(n, [])))):
         xs = sorted(terminals.get(net, [0.0]))
         target = round(xs[len(xs) // 2] / TRACK)
-        guard = 6 if net in SUMMING else 3 if net in OUTPUT else 0
+        guard = 10 if net in SUMMING else 3 if net in OUTPUT else 0
         capped = any(net in g.nets() for g in gaps)
         for step in range(4000):
             slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
