@@ -33,9 +33,20 @@ GAP = 0.6          # between devices of one row
 WELL_GAP = 3.6     # between NWells on different nets (NW.b1 and the PCell's 0.62 um margins)
 TIE_EVERY = 12.0
 UNIT_X = 21.0   # pitch of the capacitor slots; the row pitch follows the tracks between rows
+MIDDLE = (13 * UNIT_X + 18.2) / 2   # axis of the array, between slots 6 and 7
 SUMMING = {'BP', 'BN', 'VGA', 'VGB', 'OIP', 'OIN'}   # charge put on these nets ends on Cf1
 OUTPUT = {'OOP', 'OON', 'xota.BPC', 'xota.BNC', 'xota.XP', 'xota.XN'}   # ota1's outputs and what they must not kick
 TWINS = [('OOP', 'OON'), ('xota.XP', 'xota.XN')]
+MIRRORED = [('BP', 'BN'), ('VGA', 'VGB'), ('OIP', 'OIN'), ('V1P', 'V1N'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
+            ('xbap.BOOT', 'xban.BOOT'), ('xbap.BOTTOM', 'xban.BOTTOM'), ('xbbp.BOOT', 'xbbn.BOOT'),
+            ('xbbp.BOTTOM', 'xbbn.BOTTOM'), ('xota.SPA', 'xota.SNA'), ('xota.SPB', 'xota.SNB')]
+# The switches of the summing nodes, each P-side device with its N-side twin, from the outer
+# end of the row to the axis.
+SUMMING_SWITCHES = {
+    'nmos': [('xchin.XM3', 'xchin.XM1'), ('xchin.XM7', 'xchin.XM5'), ('xmrsan', 'xmrsbn'),
+             ('xmbp2', 'xmbn2'), ('xmbp1', 'xmbn1')],
+    'pmos': [('xchin.XM8', 'xchin.XM6'), ('xchin.XM4', 'xchin.XM2'), ('xmrsap', 'xmrsbp')]}
+EXTRA_TWINS = [('xbap.XCB', 'xban.XCB'), ('xbbp.XCB', 'xbbn.XCB'), ('xota.XC1', 'xota.XC2'), ('xota.XC3', 'xota.XC4')]
 
 
 # NETLIST
@@ -147,6 +158,7 @@ class Channel:
         self.y0 = None
         self.tracks = {}
         self.rows = 0
+        self.mirrored = False
 
     def add(self, net, x, y_from):
         self.taps.append((net, x, y_from))
@@ -185,7 +197,8 @@ class Row:
         self.kind = kind
         self.devices = devices
         self.wells = wells
-        self.items = []    # ('mos', device, finger, count, x) or ('tie', net, x)
+        self.items = []    # ('mos', device, finger, count, x, mirrored) or ('tie', net, x)
+        self.left = 0.0
         self.width = 0.0
         self.height = 0.0
 
@@ -215,12 +228,37 @@ class Row:
                 last_tie = x
                 x += 1.0 + GAP
             body = device['b']
-            self.items.append(('mos', device, finger, count, x))
+            self.items.append(('mos', device, finger, count, x, False))
             self.height = max(self.height, finger)
             x += count * (device['l'] + 0.38) + 0.3 + GAP
         self.items.append(('tie', body, x))
         self.width = x + 1.0
         self.height = max(self.height, 1.0)
+
+
+class MirrorRow(Row):
+    # The P-side devices are placed left of the array's axis and their N-side twins as the
+    # mirror image, so that each summing node's wiring is the mirror of its twin's.
+    def __init__(self, kind, pairs):
+        super().__init__(kind, [first for first, _ in pairs])
+        self.twins = {first['name']: second for first, second in pairs}
+
+    def plan(self):
+        super().plan()
+        offset = MIDDLE - GAP / 2 - self.width
+        items = []
+        for item in self.items:
+            if item[0] == 'tie':
+                _, net, x = item
+                items += [('tie', net, x + offset), ('tie', net, 2 * MIDDLE - x - offset - 1.0)]
+            else:
+                _, device, finger, count, x, _ = item
+                footprint = count * (device['l'] + 0.38) + 0.3
+                items += [('mos', device, finger, count, x + offset, False),
+                          ('mos', self.twins[device['name']], finger, count, 2 * MIDDLE - x - offset - footprint, True)]
+        self.items = sorted(items, key=lambda item: item[-2] if item[0] == 'mos' else item[2])
+        self.left = offset
+        self.width = 2 * (MIDDLE - offset)
 
 
 def draw_row(drawing, row, y, below, above):
@@ -242,14 +280,15 @@ def draw_row(drawing, row, y, below, above):
                 groups.append([net, x, x + 1.0])
             groups[-1][2] = x + 1.0
             continue
-        _, device, finger, count, x = item
+        _, device, finger, count, x, mirrored = item
         cell = drawing.pcell('nmosHV' if row.kind == 'nmos' else 'pmosHV',
                              {'w': '%.3fu' % (finger * count), 'l': '%.3fu' % device['l'], 'ng': count}, x, y)
         stripes = sorted(drawing.shapes_of(cell, 'Metal1'), key=lambda b: b.left)
         polys = sorted(drawing.shapes_of(cell, 'GatPoly'), key=lambda b: b.left)
         top = y + finger
         for index, stripe in enumerate(stripes):
-            net = device['s'] if index % 2 == 0 else device['d']
+            order = len(stripes) - 1 - index if mirrored else index
+            net = device['s'] if order % 2 == 0 else device['d']
             xs = x + stripe.center().x
             drawing.via('Via1', xs, y + 0.155, 'Metal1', 'Metal2')
             below.add(net, xs, y + 0.155)
@@ -260,19 +299,19 @@ def draw_row(drawing, row, y, below, above):
             drawing.box('Cont', xc - 0.08, top + 0.25, xc + 0.08, top + 0.41)
         first, last = x + polys[0].center().x, x + polys[-1].center().x
         drawing.box('Metal1', first - 0.13, top + 0.20, last + 0.13, top + 0.46)
-        xg = x + polys[len(polys) // 2].center().x
+        xg = x + polys[(len(polys) - 1) // 2 if mirrored else len(polys) // 2].center().x
         drawing.via('Via1', xg, top + 0.40, 'Metal1', 'Metal2')
         above.add(device['g'], xg, top + 0.40)
         if groups:
             groups[-1][2] = max(groups[-1][2], x + stripes[-1].right)
-    drawing.box('ThickGateOx', -0.8, y - 0.8, row.width + 0.8, y + row.height + 0.8)
+    drawing.box('ThickGateOx', row.left - 0.8, y - 0.8, row.left + row.width + 0.8, y + row.height + 0.8)
     if row.kind == 'pmos':
         for net, x0, x1 in groups:
             drawing.box('NWell', x0 - 0.62, y - 0.62, x1 + 0.62, y + row.height + 0.62)
         runs = []
         for item in row.items:
             if item[0] == 'mos':
-                _, device, finger, count, x = item
+                _, device, finger, count, x, _ = item
                 x1 = x + count * (device['l'] + 0.38) + 0.3
                 if runs and runs[-1][1] >= x - GAP - 0.01:
                     runs[-1][1] = x1
@@ -336,19 +375,18 @@ def cap_slots(devices):
     sampling = {
         'AP': ['xcap1', 'xcap2'], 'BP': ['xcbp1', 'xcbp2'],
         'AN': ['xcan1', 'xcan2'], 'BN': ['xcbn1', 'xcbn2']}
-    # common centroid of halves A and B and of both sides, two rows of four
-    pattern = [['AP', 'BN', 'BP', 'AN'], ['AN', 'BP', 'BN', 'AP']]
+    # Each side takes its own half of the array, and the N side is the mirror image of the P
+    # side, so that every wire of one side has a twin on the other. Within a side, halves A and B
+    # and the feedback units share one centroid.
+    half = [['F', 'F', 'A', 'B', 'F', 'F'], ['F', 'F', 'B', 'A', 'F', 'F']]
     taken = {key: list(names) for key, names in sampling.items()}
     feedback = {'P': ['xcfa%d' % i for i in range(1, 9)], 'N': ['xcfb%d' % i for i in range(1, 9)]}
     slots = {}
     for row in range(2):
-        for column in range(12):
-            if 4 <= column < 8:
-                name = taken[pattern[row][column - 4]].pop(0)
-            else:
-                side = 'P' if (row + column) % 2 == 0 else 'N'
-                name = feedback[side].pop(0)
-            slots[(row + 2, column + 1)] = by_name[name]
+        for column, key in enumerate(half[row]):
+            for side, slot in (('P', column + 1), ('N', 12 - column)):
+                name = feedback[side].pop(0) if key == 'F' else taken[key + side].pop(0)
+                slots[(row + 2, slot)] = by_name[name]
     dummy = {'name': 'dummy', 'kind': 'cmim', 'top': 'VSS', 'bottom': 'VSS', 'w': 18.2, 'l': 18.2}
     for row in range(1, 5):
         for column in range(14):
@@ -356,11 +394,19 @@ def cap_slots(devices):
     # the bootstrap and CMFB capacitors take the row nearest their transistors
     # and one larger than a slot goes beyond the last column
     extras = [d for d in devices if d['kind'] == 'cmim' and '.' in d['name']]
-    small = [d for d in extras if d['w'] < UNIT_X - 2.0]
-    for column, device in enumerate(small):
+    names = {d['name'] for d in extras if d['w'] < UNIT_X - 2.0}
+    small = {d['name']: d for d in extras if d['w'] < UNIT_X - 2.0}
+    column = 0
+    for first, second in EXTRA_TWINS:
+        if first in small and second in small:
+            slots[(0, column)] = small.pop(first)
+            slots[(0, 13 - column)] = small.pop(second)
+            column += 1
+    for device in small.values():
         slots[(0, column)] = device
+        column += 1
     column = 14
-    for device in (d for d in extras if d not in small):
+    for device in (d for d in extras if d['name'] not in names):
         slots[(0, column)] = device
         column += math.ceil((device['w'] + 3.0) / UNIT_X)
     return slots
@@ -368,15 +414,16 @@ def cap_slots(devices):
 
 def draw_caps(drawing, slots, y_base, pitch, gaps):
     for (row, column), device in sorted(slots.items()):
-        x = column * UNIT_X
+        width, height = device['w'], device['l']
+        mirrored = 7 <= column <= 13
+        x = 2 * MIDDLE - (13 - column) * UNIT_X - width if mirrored else column * UNIT_X
         y = y_base + row * pitch
         drawing.pcell('cmim', {'w': '%.2fu' % device['w'], 'l': '%.2fu' % device['l']}, x, y)
-        width, height = device['w'], device['l']
         # bottom plate: an M5 strip down into the gap below
-        gaps[row].add(device['bottom'], x + width - 1.5, ('down', y - 0.6))
+        gaps[row].add(device['bottom'], x + 1.5 if mirrored else x + width - 1.5, ('down', y - 0.6))
         # Top plate: a TopMetal1 tab onto an M5 island in the gap above. A plate taller than a
         # slot has its tab beyond the gaps that it covers, so its strip goes on to the next one.
-        tx = x + 2.5
+        tx = x + width - 2.5 if mirrored else x + 2.5
         above = row + 1 + math.ceil((height - 18.8) / pitch)
         drawing.box('TopMetal1', tx - 0.82, y + height - 0.4, tx + 0.82, y + height + 1.9)
         drawing.box('TopVia1', tx - 0.21, y + height + 1.06, tx + 0.21, y + height + 1.48)
@@ -406,43 +453,69 @@ def span(channel, net, risers):
             names = {first, second}
     xs = [x for n, x, _ in channel.taps if n in names]
     xs += [risers[n] for n in names if n in risers]
+    # a net common to both sides of a mirrored row runs as far to one side as to the other
+    if channel.mirrored and not any(net in pair for pair in MIRRORED):
+        xs += [2 * MIDDLE - x for x in xs]
     return min(xs), max(xs)
 
 
 def assign_tracks(channels, risers):
     # Left-edge packing. A summing-node net keeps two free tracks on either side along
-    # its length, so that no clock runs beside it.
+    # its length, so that no clock runs beside it. Between capacitor rows the two nets of a
+    # mirrored pair share one track, each on its own side of the axis.
     for channel in channels:
         rows = []
-        order = sorted(channel.nets(), key=lambda n: span(channel, n, risers))
+        nets = channel.nets()
+        twins = {}
+        if channel.metal == 'Metal5' or channel.mirrored:
+            for first, second in MIRRORED:
+                if first in nets and second in nets and \
+                        span(channel, first, risers)[1] < MIDDLE < span(channel, second, risers)[0]:
+                    twins[first], twins[second] = second, first
+        order = sorted(nets, key=lambda n: span(channel, n, risers))
         if channel.metal == 'Metal5':
-            # Between capacitor rows the summing nodes take the lowest tracks, nearest the
-            # top plates that they serve, in an order that couples each side only to itself
-            # and VGA to VGB. VSS runs between them and the bottom plates, a free track away
-            # from BN, so that BN has no more capacitance to ground than BP.
-            summing = [n for n in ('BP', 'VGA', 'VGB', 'BN') if n in order]
-            for index, net in enumerate(summing + ['', 'VSS'] * ('VSS' in order)):
-                if net:
+            # The summing nodes take the lowest tracks, nearest the top plates that they serve,
+            # in an order that couples each side only to itself and VGA to VGB. VSS runs between
+            # them and the bottom plates, a free track away, so that every summing node has the
+            # same capacitance to ground.
+            if twins.get('BP') == 'BN' and twins.get('VGA') == 'VGB':
+                fixed = [['BP', 'BN'], ['VGA', 'VGB']]
+            else:
+                fixed = [[n] for n in ('BP', 'VGA', 'VGB', 'BN') if n in order]
+            fixed += [[], ['VSS']] if 'VSS' in order else []
+            for index, group in enumerate(fixed):
+                for net in group:
                     channel.tracks[net] = index
                 rows.append([(-1e9, 1e9, False)])
-            order = [n for n in order if n not in channel.tracks]
         for net in order:
-            start, end = span(channel, net, risers)
+            if net in channel.tracks:
+                continue
+            group = [net] + ([twins[net]] if net in twins else [])
             quiet = net in SUMMING or net in OUTPUT
 
-            def clashes(index, guarded):
+            def clashes(index, guarded, start, end):
                 if not 0 <= index < len(rows):
                     return False
                 return any(a - TRACK - 0.3 < end and start < b + TRACK + 0.3 and (guarded or q)
                            for a, b, q in rows[index])
 
+            def fits(index):
+                for member in group:
+                    start, end = span(channel, member, risers)
+                    if clashes(index, True, start, end) or \
+                            any(clashes(index + k, quiet, start, end) for k in (-2, -1, 1, 2)):
+                        return False
+                return True
+
             index = 0
-            while clashes(index, True) or any(clashes(index + k, quiet) for k in (-2, -1, 1, 2)):
+            while not fits(index):
                 index += 1
             while index >= len(rows):
                 rows.append([])
-            rows[index].append((start, end, quiet))
-            channel.tracks[net] = index
+            for member in group:
+                start, end = span(channel, member, risers)
+                rows[index].append((start, end, quiet))
+                channel.tracks[member] = index
         channel.rows = len(rows)
 
 
@@ -450,7 +523,8 @@ def place_risers(channels, gaps, ports, forbidden):
     # Each riser goes near the middle of its net's terminals, on a free M4 slot. A riser
     # that reaches the capacitor array keeps clear of the via stacks there, and a summing
     # node's runs in a gap between two columns of capacitors, never under another net's
-    # plate. A summing-node riser keeps six free slots on either side.
+    # plate. A summing-node riser keeps ten free slots on either side. The two nets of a
+    # mirrored pair in the array rise at mirror images of each other about its axis.
     terminals = {}
     for channel in channels + gaps:
         for net, x, _ in channel.taps:
@@ -461,25 +535,42 @@ def place_risers(channels, gaps, ports, forbidden):
             spans[net] = spans.get(net, 0) + 1
     nets = sorted(n for n in terminals if spans[n] > 1 or n in ports)
     nets += [p for p in ports if p not in nets]
+    capped = {n for g in gaps for n in g.nets()}
+    mirrored = {n for c in channels if c.mirrored for n in c.nets()}
+    twins = {first: second for first, second in MIRRORED
+             if ({first, second} <= capped or {first, second} <= mirrored) and {first, second} <= set(nets)}
+    paired = set(twins) | set(twins.values())
     taken = set()
     risers = {}
+
     for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in OUTPUT, -len(terminals.get(n, [])))):
+        if net in risers:
+            continue
         xs = sorted(terminals.get(net, [0.0]))
         target = round(xs[len(xs) // 2] / TRACK)
         guard = 10 if net in SUMMING else 3 if net in OUTPUT else 0
-        capped = any(net in g.nets() for g in gaps)
+        twin = twins.get(net)
+        if twin:
+            target = min(target, round((MIDDLE - 2.0) / TRACK))
+        elif net in mirrored and net not in paired:
+            target = round(MIDDLE / TRACK)
         for step in range(4000):
             slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
             x = slot * TRACK
-            if x < 0.5 or any(slot + k in taken for k in range(-guard, guard + 1)):
+            places = [x] + [2 * MIDDLE - x] * bool(twin)
+            if twin and x > MIDDLE - 1.0:
                 continue
-            if net in SUMMING and capped and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
+            if any(x < 0.5 or any(round(p / TRACK) + k in taken for k in range(-max(guard, 1), max(guard, 1) + 1))
+                   for p in places):
                 continue
-            if capped and any(abs(x - f) < 0.8 for f in forbidden):
+            if net in SUMMING and net in capped and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
+                continue
+            if net in capped and any(abs(p - f) < 0.8 for f in forbidden for p in places):
                 continue
             break
-        taken.update(slot + k for k in range(-guard, guard + 1))
-        risers[net] = x
+        for p, name in zip(places, [net, twin]):
+            taken.update(round(p / TRACK) + k for k in range(-guard, guard + 1))
+            risers[name] = p
     return risers
 
 
@@ -546,13 +637,18 @@ def main():
     devices = flatten(subckts, 'int1')
     mos = [d for d in devices if d['kind'] in ('nmos', 'pmos')]
     boot = [d for d in mos if re.match(r'xb[ab][pn]\.', d['name'])]
-    rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot]
+    by_name = {d['name']: d for d in mos}
+    summing = {kind: [(by_name[first], by_name[second]) for first, second in pairs]
+               for kind, pairs in SUMMING_SWITCHES.items()}
+    paired = {d['name'] for pairs in summing.values() for pair in pairs for d in pair}
+    rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot and d['name'] not in paired]
     # The bootstrapped switches sit below the OTA, away from the summing-node switches,
     # because their inner nets swing by more than the supply.
     rows = [Row('nmos', [d for d in boot if d['kind'] == 'nmos']),
             Row('pmos', [d for d in boot if d['kind'] == 'pmos'])] + ota_rows(devices) + [
         Row('nmos', [d for d in rest if d['kind'] == 'nmos']),
-        Row('pmos', [d for d in rest if d['kind'] == 'pmos'])]
+        Row('pmos', [d for d in rest if d['kind'] == 'pmos']),
+        MirrorRow('nmos', summing['nmos']), MirrorRow('pmos', summing['pmos'])]
     for row in rows:
         row.plan()
 
@@ -562,6 +658,7 @@ def main():
     pairs = []
     for index, row in enumerate(rows):
         below, above = Channel('sd%d' % index), Channel('g%d' % index)
+        below.mirrored = above.mirrored = isinstance(row, MirrorRow)
         pairs.append((below, above))
         channels += [below, above]
 
