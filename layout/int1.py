@@ -543,19 +543,26 @@ def place_risers(channels, gaps, ports, forbidden):
     taken = set()
     risers = {}
 
-    for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in OUTPUT, -len(terminals.get(n, [])))):
+    for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in paired, n not in OUTPUT,
+                                           -len(terminals.get(n, [])))):
         if net in risers:
             continue
         xs = sorted(terminals.get(net, [0.0]))
         target = round(xs[len(xs) // 2] / TRACK)
         guard = 10 if net in SUMMING else 3 if net in OUTPUT else 0
         twin = twins.get(net)
+        outward = False
         if twin:
             target = min(target, round((MIDDLE - 2.0) / TRACK))
-        elif net in mirrored and net not in paired:
-            target = round(MIDDLE / TRACK)
+        elif net in mirrored:
+            # A net common to both sides rises beyond the wiring of the mirrored rows, so that
+            # its riser crosses no track of one side only.
+            reach = max(x for c in channels if c.mirrored for n, x, _ in c.taps if n in paired)
+            reach = max([reach] + [risers[n] for n in paired if n in risers and n in mirrored])
+            target = math.ceil((reach + 1.0) / TRACK)
+            outward = True
         for step in range(4000):
-            slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
+            slot = target + (step if outward else (step + 1) // 2 * (1 if step % 2 else -1))
             x = slot * TRACK
             places = [x] + [2 * MIDDLE - x] * bool(twin)
             if twin and x > MIDDLE - 1.0:
