@@ -34,10 +34,14 @@ WELL_GAP = 3.6     # between NWells on different nets (NW.b1 and the PCell's 0.6
 TIE_EVERY = 12.0
 UNIT_X = 21.0   # pitch of the capacitor slots; the row pitch follows the tracks between rows
 MIDDLE = (13 * UNIT_X + 18.2) / 2   # axis of the array, between slots 6 and 7
-SUMMING = {'BP', 'BN', 'VGA', 'VGB', 'OIP', 'OIN'}   # charge put on these nets ends on Cf1
+SUMMING = {'BP', 'BN', 'VGA', 'VGB', 'OIP', 'OIN', 'OIP/r', 'OIN/r'}   # charge put on these nets ends on Cf1
 OUTPUT = {'OOP', 'OON', 'xota.BPC', 'xota.BNC', 'xota.XP', 'xota.XN'}   # ota1's outputs and what they must not kick
 TWINS = [('OOP', 'OON'), ('xota.XP', 'xota.XN')]
-MIRRORED = [('BP', 'BN'), ('VGA', 'VGB'), ('OIP', 'OIN'), ('V1P', 'V1N'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
+# The input chopper joins each of OIP and OIN to both sides, so in the mirrored rows the part
+# of each right of the axis is wired as a net of its own (OIP/r, OIN/r), which joins the rest
+# below them through a riser of its own.
+SPLIT = ('OIP', 'OIN')
+MIRRORED = [('BP', 'BN'), ('VGA', 'VGB'), ('OIP', 'OIN/r'), ('OIN', 'OIP/r'), ('V1P', 'V1N'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
             ('xbap.BOOT', 'xban.BOOT'), ('xbap.BOTTOM', 'xban.BOTTOM'), ('xbbp.BOOT', 'xbbn.BOOT'),
             ('xbbp.BOTTOM', 'xbbn.BOTTOM'), ('xota.SPA', 'xota.SNA'), ('xota.SPB', 'xota.SNB')]
 # The switches of the summing nodes, each P-side device with its N-side twin, from the outer
@@ -444,6 +448,17 @@ def draw_cap_strips(drawing, gap):
 
 # ROUTING
 
+def split_sides(channels):
+    for channel in channels:
+        if channel.mirrored:
+            channel.taps = [(net + '/r' if net in SPLIT and x > MIDDLE else net, x, y_from)
+                            for net, x, y_from in channel.taps]
+
+
+def riser_names(channel, net):
+    return [net] + [net + '/r'] * (net in SPLIT and not channel.mirrored)
+
+
 def span(channel, net, risers):
     # Both halves of a differential net run over the same length, so that each has the
     # same ground capacitance and passes the same neighbours.
@@ -452,7 +467,7 @@ def span(channel, net, risers):
         if net in (first, second) and first in channel.nets() and second in channel.nets():
             names = {first, second}
     xs = [x for n, x, _ in channel.taps if n in names]
-    xs += [risers[n] for n in names if n in risers]
+    xs += [risers[r] for n in names for r in riser_names(channel, n) if r in risers]
     # a net common to both sides of a mirrored row runs as far to one side as to the other
     if channel.mirrored and not any(net in pair for pair in MIRRORED):
         xs += [2 * MIDDLE - x for x in xs]
@@ -559,6 +574,9 @@ def place_risers(channels, gaps, ports, forbidden):
             # its riser crosses no track of one side only.
             reach = max(x for c in channels if c.mirrored for n, x, _ in c.taps if n in paired)
             reach = max([reach] + [risers[n] for n in paired if n in risers and n in mirrored])
+            if net in capped:
+                # and beyond the array, where it would cross the tracks of one side
+                reach = max(reach, 13 * UNIT_X + 18.8 + 0.5)
             target = math.ceil((reach + 1.0) / TRACK)
             outward = True
         for step in range(4000):
@@ -591,8 +609,9 @@ def draw_channel(drawing, channel, risers):
         if x1 - x0 < 0.6:
             x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
         drawing.box('Metal3', x0, yt - 0.145, x1, yt + 0.145)
-        if net in risers:
-            drawing.via('Via3', risers[net], yt, 'Metal3', 'Metal4')
+        for name in riser_names(channel, net):
+            if name in risers:
+                drawing.via('Via3', risers[name], yt, 'Metal3', 'Metal4')
     if channel.metal != 'Metal2':
         return
     for net, x, y_from in channel.taps:
@@ -675,6 +694,7 @@ def main():
     probe = Drawing()
     for row, (below, above) in zip(rows, pairs):
         draw_row(probe, row, 0.0, below, above)
+    split_sides(channels)
     draw_caps(probe, slots, 0.0, 30.0, gaps)
 
     width = max(max(row.width for row in rows), 14 * UNIT_X) + 3.0
@@ -692,6 +712,7 @@ def main():
         y += row.height + 1.2
         above.y0 = y
         y += above.height() + 1.6
+    split_sides(channels)
     y_caps = y + 1.0 + max(g.height() for g in gaps) + 1.0
     pitch = 18.8 + 1.5 + max(g.height() for g in gaps) + 1.0
     draw_caps(drawing, slots, y_caps, pitch, gaps)
@@ -707,7 +728,7 @@ def main():
     # array, and carry their labels there.
     top = gaps[5].y0 + gaps[5].height() + 1.0
     for net, x in risers.items():
-        ys = [c.track_y(net) for c in channels + gaps if net in c.tracks]
+        ys = [c.track_y(n) for c in channels + gaps for n in c.tracks if net in riser_names(c, n)]
         y0 = -1.0 if net in ports else min(ys)
         y1 = max(ys) if ys else 1.0
         drawing.box('Metal4', x - 0.1, y0 - 0.145, x + 0.1, y1 + 0.145)
