@@ -41,7 +41,8 @@ TWINS = [('OOP', 'OON'), ('xota.XP', 'xota.XN')]
 # of each right of the axis is wired as a net of its own (OIP/r, OIN/r), which joins the rest
 # below them through a riser of its own.
 SPLIT = ('OIP', 'OIN')
-MIRRORED = [('BP', 'BN'), ('VGA', 'VGB'), ('OIP', 'OIN/r'), ('OIN', 'OIP/r'), ('V1P', 'V1N'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
+MIRRORED = [('BP', 'BN'), ('VGA', 'VGB'), ('OIP', 'OIN/r'), ('OIN', 'OIP/r'), ('V1P', 'V1N'),
+            ('xota.XP', 'xota.XN'), ('xota.FP', 'xota.FN'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
             ('xbap.BOOT', 'xban.BOOT'), ('xbap.BOTTOM', 'xban.BOTTOM'), ('xbbp.BOOT', 'xbbn.BOOT'),
             ('xbbp.BOTTOM', 'xbbn.BOTTOM'), ('xota.SPA', 'xota.SNA'), ('xota.SPB', 'xota.SNB')]
 # The switches of the summing nodes, each P-side device with its N-side twin, from the outer
@@ -163,12 +164,13 @@ class Channel:
         self.tracks = {}
         self.rows = 0
         self.mirrored = False
+        self.joins = set()   # nets with a track here but no terminal
 
     def add(self, net, x, y_from):
         self.taps.append((net, x, y_from))
 
     def nets(self):
-        return sorted({net for net, _, _ in self.taps})
+        return sorted({net for net, _, _ in self.taps} | self.joins)
 
     def height(self):
         return 1.0 + TRACK * max(1, self.rows or len(self.nets()))
@@ -453,6 +455,8 @@ def split_sides(channels):
         if channel.mirrored:
             channel.taps = [(net + '/r' if net in SPLIT and x > MIDDLE else net, x, y_from)
                             for net, x, y_from in channel.taps]
+    # each part joins the rest of its net in the last channel below the mirrored rows
+    [c for c in channels if not c.mirrored][-1].joins = set(SPLIT)
 
 
 def riser_names(channel, net):
@@ -464,7 +468,8 @@ def span(channel, net, risers):
     # same ground capacitance and passes the same neighbours.
     names = {net}
     for first, second in TWINS:
-        if net in (first, second) and first in channel.nets() and second in channel.nets():
+        if net in (first, second) and first in channel.nets() and second in channel.nets() \
+                and not channel.mirrored:
             names = {first, second}
     xs = [x for n, x, _ in channel.taps if n in names]
     xs += [risers[r] for n in names for r in riser_names(channel, n) if r in risers]
@@ -622,37 +627,47 @@ def draw_channel(drawing, channel, risers):
 
 # OTA
 
-# The folded cascodes and their sinks are mirrored about the middle of the first row and the
-# input pair is interleaved beside its tail. The CMFB switches, and any device added to ota1
-# later, go to the end of their row, and a name that ota1 no longer holds is skipped.
-OTA_CASCODES = ['XMN3', 'XMN1', 'XMC1', 'XMC2', 'XMN2', 'XMN4']
-OTA_INPUT = ['XMB2', ('XMI1', 'XMI2'), 'XMT', 'XMA3', 'XMA1', 'XMA2', 'XMRC', 'XMRS']
-OTA_LOADS = ['XMB0', 'XMB1', 'XMC3', 'XMP1', 'XMP2', 'XMC4', 'XMA4', 'XMA5', 'XMA6', 'XMRP']
+# The core of ota1 is drawn in mirrored rows about the array's axis, its OUTP side (OOP, XP, FP)
+# left and its OUTN side right, so that each output passes the cascode bias and the folding
+# nodes as its twin does. A device common to both sides is split in halves, one each side. The
+# servo devices serve neither side and take rows of their own below the core, where no output
+# runs. Any device added to ota1 later goes to the end of a servo row.
+OTA_CORE = [
+    ('nmos', [('XMN4', 'XMN3'), ('XMN2', 'XMN1'), ('XMC2', 'XMC1')]),
+    ('nmos', [('XMS1N', 'XMS2N'), ('XMS3N', 'XMS4N'), ('XMS5N', 'XMS6N'), ('XMS7N', 'XMS8N'),
+              ('XMB2', 'XMB2'), ('XMI2', 'XMI1'), ('XMT', 'XMT')]),
+    ('pmos', [('XMS1P', 'XMS2P'), ('XMS3P', 'XMS4P'), ('XMS5P', 'XMS6P'), ('XMS7P', 'XMS8P'),
+              ('XMC4', 'XMC3'), ('XMP2', 'XMP1'), ('XMB1', 'XMB1'), ('XMB0', 'XMB0')])]
+OTA_SERVO = [('nmos', ['XMA3', 'XMA1', 'XMA2', 'XMRC', 'XMRS']), ('pmos', ['XMA4', 'XMA5', 'XMA6', 'XMRP'])]
 
 
 def ota_rows(devices):
     ota = {d['name'][5:]: d for d in devices if d['name'].startswith('xota.') and d['kind'] in ('nmos', 'pmos')}
     used = set()
-
-    def pick(names):
-        picked = []
-        for name in names:
-            if not set(name if isinstance(name, tuple) else [name]) <= set(ota):
-                continue
-            if isinstance(name, tuple):
-                picked.append(tuple(ota[n] for n in name))
+    core = []
+    for kind, names in OTA_CORE:
+        pairs = []
+        for first, second in names:
+            if first == second:
+                device = ota[first]
+                if device['m'] % 2:
+                    raise SystemExit('%s has an odd m and cannot be split in halves' % device['name'])
+                half = dict(device, m=device['m'] // 2)
+                pairs.append((half, half))
             else:
-                picked.append(ota[name])
-            used.update(name if isinstance(name, tuple) else [name])
-        return picked
-
-    cascodes, inputs, loads = pick(OTA_CASCODES), pick(OTA_INPUT), pick(OTA_LOADS)
+                pairs.append((ota[first], ota[second]))
+            used.update((first, second))
+        core.append(MirrorRow(kind, pairs))
+    servo = []
+    for kind, names in OTA_SERVO:
+        servo.append(Row(kind, [ota[n] for n in names if n in ota]))
+        used.update(names)
     for name, device in ota.items():
         if name not in used:
-            (loads if device['kind'] == 'pmos' else inputs).append(device)
+            servo[device['kind'] == 'pmos'].devices.append(device)
     resistors = sorted((d for d in devices if d['name'].startswith('xota.') and d['kind'] == 'rhigh'),
                        key=lambda d: int(re.sub(r'\D', '', d['name'])))
-    return [Row('nmos', cascodes), Row('nmos', inputs), Row('pmos', loads), ResistorRow(resistors)]
+    return servo + [ResistorRow(resistors)] + core
 
 
 # BLOCK
