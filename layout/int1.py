@@ -460,7 +460,10 @@ def split_sides(channels):
 
 
 def riser_names(channel, net):
-    return [net] + [net + '/r'] * (net in SPLIT and not channel.mirrored)
+    # OIP/r and OIN/r join their nets below the mirrored rows, and the mirror riser of a
+    # common net (NET/m) lands only in the mirrored rows and the array
+    names = [net] + [net + '/r'] * (net in SPLIT and not channel.mirrored)
+    return names + [net + '/m'] * (channel.mirrored or channel.metal == 'Metal5')
 
 
 def span(channel, net, risers):
@@ -563,34 +566,28 @@ def place_risers(channels, gaps, ports, forbidden):
     taken = set()
     risers = {}
 
-    for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in paired, n not in OUTPUT,
+    left = min(x for xs in terminals.values() for x in xs) + 0.5
+    for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in paired, n not in OUTPUT, n not in mirrored,
                                            -len(terminals.get(n, [])))):
-        if net in risers:
+        if net in risers or net in twins.values():
             continue
         xs = sorted(terminals.get(net, [0.0]))
         target = round(xs[len(xs) // 2] / TRACK)
         guard = 10 if net in SUMMING else 3 if net in OUTPUT else 0
         twin = twins.get(net)
-        outward = False
+        if net in mirrored and net not in paired:
+            # A net common to both sides gets a second riser, the mirror image of its first,
+            # so that what one crosses on one side the other crosses on the other.
+            twin = net + '/m'
         if twin:
-            target = min(target, round((MIDDLE - 2.0) / TRACK))
-        elif net in mirrored:
-            # A net common to both sides rises beyond the wiring of the mirrored rows, so that
-            # its riser crosses no track of one side only.
-            reach = max(x for c in channels if c.mirrored for n, x, _ in c.taps if n in paired)
-            reach = max([reach] + [risers[n] for n in paired if n in risers and n in mirrored])
-            if net in capped:
-                # and beyond the array, where it would cross the tracks of one side
-                reach = max(reach, 13 * UNIT_X + 18.8 + 0.5)
-            target = math.ceil((reach + 1.0) / TRACK)
-            outward = True
+            target = min(target, round((2 * MIDDLE - target * TRACK) / TRACK), round((MIDDLE - 2.0) / TRACK))
         for step in range(4000):
-            slot = target + (step if outward else (step + 1) // 2 * (1 if step % 2 else -1))
+            slot = target + (step + 1) // 2 * (1 if step % 2 else -1)
             x = slot * TRACK
             places = [x] + [2 * MIDDLE - x] * bool(twin)
             if twin and x > MIDDLE - 1.0:
                 continue
-            if any(x < 0.5 or any(round(p / TRACK) + k in taken for k in range(-max(guard, 1), max(guard, 1) + 1))
+            if any(x < min(0.5, left) or any(round(p / TRACK) + k in taken for k in range(-max(guard, 1), max(guard, 1) + 1))
                    for p in places):
                 continue
             if net in SUMMING and net in capped and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
@@ -598,6 +595,8 @@ def place_risers(channels, gaps, ports, forbidden):
             if net in capped and any(abs(p - f) < 0.8 for f in forbidden for p in places):
                 continue
             break
+        else:
+            raise SystemExit('no free riser slot for ' + net)
         for p, name in zip(places, [net, twin]):
             taken.update(round(p / TRACK) + k for k in range(-guard, guard + 1))
             risers[name] = p
@@ -742,12 +741,16 @@ def main():
     # Port risers run down to the lower edge, which keeps the clocks out of the capacitor
     # array, and carry their labels there.
     top = gaps[5].y0 + gaps[5].height() + 1.0
+    lowest = min(c.y0 for c in channels if c.mirrored)
     for net, x in risers.items():
-        ys = [c.track_y(n) for c in channels + gaps for n in c.tracks if net in riser_names(c, n)]
-        y0 = -1.0 if net in ports else min(ys)
+        main = net[:-2] if net.endswith('/m') else net
+        ys = [c.track_y(n) for c in channels + gaps for n in c.tracks if main in riser_names(c, n)]
+        y0 = -1.0 if main in ports else min(ys)
         y1 = max(ys) if ys else 1.0
+        if net != main:
+            y0 = max(y0, lowest)
         drawing.box('Metal4', x - 0.1, y0 - 0.145, x + 0.1, y1 + 0.145)
-        if net in ports:
+        if net in ports and net == main:
             drawing.label(net, x, y0)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
