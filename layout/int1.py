@@ -711,7 +711,6 @@ def main():
     split_sides(channels)
     draw_caps(probe, slots, 0.0, 30.0, gaps)
 
-    width = max(max(row.width for row in rows), 14 * UNIT_X) + 3.0
     forbidden = [x for gap in gaps for _, x, _ in gap.taps]
     risers = place_risers(channels, gaps, ports, forbidden)
     assign_tracks(channels + gaps, risers)
@@ -740,7 +739,6 @@ def main():
 
     # Port risers run down to the lower edge, which keeps the clocks out of the capacitor
     # array, and carry their labels there.
-    top = gaps[5].y0 + gaps[5].height() + 1.0
     lowest = min(c.y0 for c in channels if c.mirrored)
     for net, x in risers.items():
         main = net[:-2] if net.endswith('/m') else net
@@ -756,7 +754,8 @@ def main():
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
     plot(GDS)
-    print('int1: %d devices, %.1f x %.1f um' % (len(devices), width, top))
+    outline = drawing.top.dbbox()
+    print('int1: %d devices, %.1f x %.1f um' % (len(devices), outline.width(), outline.height()))
 
 
 def plot(path):
