@@ -400,8 +400,8 @@ def cap_slots(devices):
     # the bootstrap and CMFB capacitors take the row nearest their transistors
     # and one larger than a slot goes beyond the last column
     extras = [d for d in devices if d['kind'] == 'cmim' and '.' in d['name']]
-    names = {d['name'] for d in extras if d['w'] < UNIT_X - 2.0}
     small = {d['name']: d for d in extras if d['w'] < UNIT_X - 2.0}
+    names = set(small)
     column = 0
     for first, second in EXTRA_TWINS:
         if first in small and second in small:
@@ -484,8 +484,8 @@ def span(channel, net, risers):
 
 def assign_tracks(channels, risers):
     # Left-edge packing. A summing-node net keeps two free tracks on either side along
-    # its length, so that no clock runs beside it. Between capacitor rows the two nets of a
-    # mirrored pair share one track, each on its own side of the axis.
+    # its length, so that no clock runs beside it. Between capacitor rows and in the mirrored
+    # rows the two nets of a pair share one track, each on its own side of the axis.
     for channel in channels:
         rows = []
         nets = channel.nets()
@@ -567,8 +567,9 @@ def place_risers(channels, gaps, ports, forbidden):
     risers = {}
 
     left = min(x for xs in terminals.values() for x in xs) + 0.5
-    for net in sorted(nets, key=lambda n: (n not in SUMMING, n not in paired, n not in OUTPUT, n not in mirrored,
-                                           -len(terminals.get(n, [])))):
+    order = sorted(nets, key=lambda n: (n not in SUMMING, n not in paired, n not in OUTPUT, n not in mirrored,
+                                        -len(terminals.get(n, []))))
+    for net in order:
         if net in risers or net in twins.values():
             continue
         xs = sorted(terminals.get(net, [0.0]))
@@ -587,8 +588,8 @@ def place_risers(channels, gaps, ports, forbidden):
             places = [x] + [2 * MIDDLE - x] * bool(twin)
             if twin and x > MIDDLE - 1.0:
                 continue
-            if any(x < min(0.5, left) or any(round(p / TRACK) + k in taken for k in range(-max(guard, 1), max(guard, 1) + 1))
-                   for p in places):
+            near = range(-max(guard, 1), max(guard, 1) + 1)
+            if x < min(0.5, left) or any(round(p / TRACK) + k in taken for p in places for k in near):
                 continue
             if net in SUMMING and net in capped and abs((x - 19.8) / UNIT_X - round((x - 19.8) / UNIT_X)) > 0.01:
                 continue
