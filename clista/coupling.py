@@ -176,9 +176,10 @@ def bias_cases(couplings):
 
 def folding_cases(couplings):
     high, low = OUTPUTS
-    inner, outer = FOLDING
-    yield (f"{high} on {inner} against {low} on {outer}", between(couplings, high, inner), between(couplings, low, outer))
-    yield (f"{high} on {outer} against {low} on {inner}", between(couplings, high, outer), between(couplings, low, inner))
+    near, far = FOLDING   # XP is on the side of OOP, XN on that of OON
+    for first, second in ((near, far), (far, near)):
+        yield (f"{high} on {first} against {low} on {second}",
+               between(couplings, high, first), between(couplings, low, second))
 
 
 def figures(couplings):
