@@ -42,7 +42,9 @@ TWINS = [('OOP', 'OON'), ('xota.XP', 'xota.XN')]
 # below them through a riser of its own.
 SPLIT = ('OIP', 'OIN')
 MIRRORED = [('BP', 'BN'), ('VGA', 'VGB'), ('OIP', 'OIN/r'), ('OIN', 'OIP/r'), ('V1P', 'V1N'),
-            ('xota.XP', 'xota.XN'), ('xota.FP', 'xota.FN'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
+            ('xota.XP', 'xota.XN'), ('xota.FP', 'xota.FN'), ('VINP', 'VINN'), ('REFL', 'REFH'), ('REFHB', 'REFLB'),
+            ('xbap.GATE', 'xban.GATE'), ('xbap.X', 'xban.X'), ('xbap.STACK', 'xban.STACK'),
+            ('xbbp.GATE', 'xbbn.GATE'), ('xbbp.X', 'xbbn.X'), ('xbbp.STACK', 'xbbn.STACK'), ('TAP', 'TAN'), ('TBP', 'TBN'), ('OOP', 'OON'),
             ('xbap.BOOT', 'xban.BOOT'), ('xbap.BOTTOM', 'xban.BOTTOM'), ('xbbp.BOOT', 'xbbn.BOOT'),
             ('xbbp.BOTTOM', 'xbbn.BOTTOM'), ('xota.SPA', 'xota.SNA'), ('xota.SPB', 'xota.SNB')]
 # The switches of the summing nodes, each P-side device with its N-side twin, from the outer
@@ -51,6 +53,11 @@ SUMMING_SWITCHES = {
     'nmos': [('xchin.XM3', 'xchin.XM1'), ('xchin.XM7', 'xchin.XM5'), ('xmrsan', 'xmrsbn'),
              ('xmbp2', 'xmbn2'), ('xmbp1', 'xmbn1')],
     'pmos': [('xchin.XM8', 'xchin.XM6'), ('xchin.XM4', 'xchin.XM2'), ('xmrsap', 'xmrsbp')]}
+# The switches of the sampling nodes, and the bootstrapped input switches, the same way
+SAMPLING_SWITCHES = {
+    'nmos': [('xmzapn', 'xmzann'), ('xmzbpn', 'xmzbnn'), ('xmlap', 'xmhan'), ('xmlbp', 'xmhbn')],
+    'pmos': [('xmzapp', 'xmzanp'), ('xmzbpp', 'xmzbnp'), ('xmhap', 'xmlan'), ('xmhbp', 'xmlbn')]}
+BOOTSTRAPPED = [('xbap.', 'xban.'), ('xbbp.', 'xbbn.')]
 EXTRA_TWINS = [('xbap.XCB', 'xban.XCB'), ('xbbp.XCB', 'xbbn.XCB'), ('xota.XC1', 'xota.XC2'), ('xota.XC3', 'xota.XC4')]
 
 
@@ -248,15 +255,18 @@ class MirrorRow(Row):
     def __init__(self, kind, pairs):
         super().__init__(kind, [first for first, _ in pairs])
         self.twins = {first['name']: second for first, second in pairs}
+        self.bodies = {first['b']: second['b'] for first, second in pairs}
 
     def plan(self):
         super().plan()
-        offset = MIDDLE - GAP / 2 - self.width
+        inner = self.items[-1][1]
+        gap = GAP if self.bodies.get(inner, inner) == inner else WELL_GAP
+        offset = MIDDLE - gap / 2 - self.width
         items = []
         for item in self.items:
             if item[0] == 'tie':
                 _, net, x = item
-                items += [('tie', net, x + offset), ('tie', net, 2 * MIDDLE - x - offset - 1.0)]
+                items += [('tie', net, x + offset), ('tie', self.bodies.get(net, net), 2 * MIDDLE - x - offset - 1.0)]
             else:
                 _, device, finger, count, x, _ = item
                 footprint = count * (device['l'] + 0.38) + 0.3
@@ -271,7 +281,7 @@ def draw_row(drawing, row, y, below, above):
     if row.kind == 'rhigh':
         draw_resistors(drawing, row, y, below, above)
         return
-    groups = []
+    extents = []   # (x0, x1, body) of every tie and device
     for item in row.items:
         if item[0] == 'tie':
             _, net, x = item
@@ -282,9 +292,7 @@ def draw_row(drawing, row, y, below, above):
                 drawing.box('pSD', x - 0.1, y - 0.1, x + 1.1, y + 1.1)
             drawing.via('Via1', x + 0.5, y + 0.5, 'Metal1', 'Metal2')
             below.add(net, x + 0.5, y + 0.5)
-            if not groups or groups[-1][0] != net:
-                groups.append([net, x, x + 1.0])
-            groups[-1][2] = x + 1.0
+            extents.append((x, x + 1.0, net))
             continue
         _, device, finger, count, x, mirrored = item
         cell = drawing.pcell('nmosHV' if row.kind == 'nmos' else 'pmosHV',
@@ -308,10 +316,15 @@ def draw_row(drawing, row, y, below, above):
         xg = x + polys[(len(polys) - 1) // 2 if mirrored else len(polys) // 2].center().x
         drawing.via('Via1', xg, top + 0.40, 'Metal1', 'Metal2')
         above.add(device['g'], xg, top + 0.40)
-        if groups:
-            groups[-1][2] = max(groups[-1][2], x + stripes[-1].right)
+        extents.append((x, x + stripes[-1].right, device['b']))
     drawing.box('ThickGateOx', row.left - 0.8, y - 0.8, row.left + row.width + 0.8, y + row.height + 0.8)
     if row.kind == 'pmos':
+        groups = []
+        for x0, x1, net in sorted(extents):
+            if groups and groups[-1][0] == net:
+                groups[-1][2] = max(groups[-1][2], x1)
+            else:
+                groups.append([net, x0, x1])
         for net, x0, x1 in groups:
             drawing.box('NWell', x0 - 0.62, y - 0.62, x1 + 0.62, y + row.height + 0.62)
         runs = []
@@ -679,17 +692,23 @@ def main():
     mos = [d for d in devices if d['kind'] in ('nmos', 'pmos')]
     boot = [d for d in mos if re.match(r'xb[ab][pn]\.', d['name'])]
     by_name = {d['name']: d for d in mos}
-    summing = {kind: [(by_name[first], by_name[second]) for first, second in pairs]
-               for kind, pairs in SUMMING_SWITCHES.items()}
-    paired = {d['name'] for pairs in summing.values() for pair in pairs for d in pair}
+
+    def pairs_of(table, kind):
+        return [(by_name[first], by_name[second]) for first, second in table[kind]]
+
+    bootstrapped = {kind: [(d, by_name[second + d['name'][len(first):]])
+                           for first, second in BOOTSTRAPPED for d in boot
+                           if d['name'].startswith(first) and d['kind'] == kind] for kind in ('nmos', 'pmos')}
+    paired = {name for table in (SUMMING_SWITCHES, SAMPLING_SWITCHES)
+              for pairs in table.values() for pair in pairs for name in pair}
     rest = [d for d in mos if not d['name'].startswith('xota.') and d not in boot and d['name'] not in paired]
     # The bootstrapped switches sit below the OTA, away from the summing-node switches,
     # because their inner nets swing by more than the supply.
-    rows = [Row('nmos', [d for d in boot if d['kind'] == 'nmos']),
-            Row('pmos', [d for d in boot if d['kind'] == 'pmos'])] + ota_rows(devices) + [
+    rows = [MirrorRow(kind, bootstrapped[kind]) for kind in ('nmos', 'pmos')] + ota_rows(devices) + [
         Row('nmos', [d for d in rest if d['kind'] == 'nmos']),
-        Row('pmos', [d for d in rest if d['kind'] == 'pmos']),
-        MirrorRow('nmos', summing['nmos']), MirrorRow('pmos', summing['pmos'])]
+        Row('pmos', [d for d in rest if d['kind'] == 'pmos'])] + [
+        MirrorRow(kind, pairs_of(table, kind)) for table in (SAMPLING_SWITCHES, SUMMING_SWITCHES)
+        for kind in ('nmos', 'pmos')]
     for row in rows:
         row.plan()
 
