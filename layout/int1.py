@@ -35,7 +35,9 @@ TIE_EVERY = 12.0
 UNIT_X = 21.0   # pitch of the capacitor slots; the row pitch follows the tracks between rows
 MIDDLE = (13 * UNIT_X + 18.2) / 2   # axis of the array, between slots 6 and 7
 SUMMING = {'BP', 'BN', 'VGA', 'VGB', 'OIP', 'OIN', 'OIP/r', 'OIN/r'}   # charge put on these nets ends on Cf1
-OUTPUT = {'OOP', 'OON', 'xota.BPC', 'xota.BNC', 'xota.XP', 'xota.XN'}   # ota1's outputs and what they must not kick
+# ota1's outputs and what they must not kick; CMC moves with the output common mode and must
+# not kick BN, which sets the tail and the sinks
+OUTPUT = {'OOP', 'OON', 'xota.BPC', 'xota.BNC', 'xota.XP', 'xota.XN', 'xota.CMC', 'xota.BN'}
 TWINS = [('OOP', 'OON'), ('xota.XP', 'xota.XN')]
 # The input chopper joins each of OIP and OIN to both sides, so in the mirrored rows the part
 # of each right of the axis is wired as a net of its own (OIP/r, OIN/r), which joins the rest
