@@ -2,10 +2,11 @@ import re
 import sys
 from collections import defaultdict
 
-# Every coupling onto the summing nodes is kept, because an unequal one is an offset.
-# Couplings onto the plates of Cs1 and Cf1, the OTA outputs and the nets of ota1 and
-# its bias are kept from a tenth of a femtofarad, and all others from 1 fF; the rest
-# go to ground. Magic writes inner nets in lower case.
+# Every coupling onto the summing nodes is kept, because an unequal one is an offset,
+# and so is every coupling between two of the near nets (the plates of Cs1 and Cf1, the
+# OTA outputs, ota1 and its bias). A near net keeps its couplings to other nets from
+# 0.1 fF, and all other couplings are kept from 1 fF; the rest go to ground. Magic
+# writes inner nets in lower case.
 SUMMING = {'bp', 'bn', 'vga', 'vgb', 'oip', 'oin'}
 NEAR = {'tap', 'tbp', 'tan', 'tbn', 'oop', 'oon', 'v1p', 'v1n', 'ib'}
 NEAR_PREFIX = 'xota_'
@@ -28,7 +29,10 @@ def kept(a, b, value):
     nets = {a.lower(), b.lower()}
     if nets & SUMMING:
         return True
-    if any(net in NEAR or net.startswith(NEAR_PREFIX) for net in nets):
+    near = [net in NEAR or net.startswith(NEAR_PREFIX) for net in nets]
+    if all(near):
+        return True
+    if any(near):
         return value >= NEAR_THRESHOLD
     return value >= THRESHOLD
 

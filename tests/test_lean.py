@@ -23,6 +23,7 @@ Cw3 CKA CKB 0.4e-15
 Cw6 xota_bpc CKA 0.15e-15
 Cw7 xota_tail CKB 0.05e-15
 Cw8 bn CKB 0.01e-15
+Cw9 oop xota_xp 0.02e-15
 Cw4 BP VSS 20e-15
 Cw5 CKA 0 1e-15
 .ends int1
@@ -62,6 +63,7 @@ def test_couplings_kept_or_lumped():
     assert caps[("CKB", "bn")] == pytest.approx(0.01e-15)
     assert caps[("CKA", "xota_bpc")] == pytest.approx(0.15e-15)  # ota1 and its bias: kept from 0.1 fF
     assert ("CKB", "xota_tail") not in caps
+    assert caps[("oop", "xota_xp")] == pytest.approx(0.02e-15)     # between two near nets: kept
     assert ("P1", "P2") not in caps and ("CKA", "CKB") not in caps
 
     # P1-P2 (0.5 fF in two pieces) and CKA-CKB (0.4 fF) go to ground on both of their nets
