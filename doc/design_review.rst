@@ -178,3 +178,75 @@ test that covers it now.
      - ``make`` runs conv at tt after the builds. ``make check`` runs the builds, the
        Python tests and ``signoff run``, never that conversion.
      - The Makefile.
+   * - R18
+     - Clock coupling into the top plates of Cs1 is unequal in the first drawing: BP
+       0.277 fF to P1 and BN 0.086 fF, which leaves about 0.44 fC more on BP every
+       cycle, ahead of the input chopper, so sequencing keeps it. int1_offset gave
+       272.6 uV of switch offset on that extraction against 7.3 uV on the schematic, and
+       BP and BN differed by 12 fF to VSS.
+     - blocker
+     - int1 is drawn mirrored about the axis of the capacitor array, each side with its
+       own half of Cs1 and Cf1, twin nets on mirrored tracks and nets common to both
+       sides with mirrored risers. P1 now couples 0.073 fF to both BP and BN.
+     - The bench ``coupling`` of ``signoff/int1.toml`` prints the differences from the
+       extraction, held by rows of our own (clock pairs and twins within 0.03 fF, ground
+       within 1 fF). ``switch_offset`` (int1_offset, 20 samples) and tm at every corner
+       run on the extracted int1. conv at tt on the first drawing read one count high
+       (``doc/runs.md``).
+   * - R19
+     - The first drawing couples ota1's output OOP into its own cascode bias (BPC 51 fF
+       to OOP against 2.6 fF to OON, BNC 36.7 fF against 6.4 fF), both servo nets of
+       about 0.4 Mohm without decoupling.
+     - major
+     - OOP and OON pass the bias nets symmetrically, and BPC and BNC each have a 7.8 pF
+       MIM bypass. The slow part of the extracted step came from elsewhere: ota1's BN
+       ran beside its CMC node (81 fF), and is now guarded like the outputs.
+     - Rows ``bias_output_coupling`` and ``folding_output_coupling`` of
+       ``signoff/int1.toml``; ``int1_step`` and ``int1_loop`` on the extracted int1 at
+       every corner; the notes on the coupling repair and on the step error.
+   * - R20
+     - The bootstrapped switch's channel charge drops the floating Cs1 pair by about
+       1.3 V when delayed phase 1 opens, and at -0.6 Vref the top plate might reach
+       -0.3 V.
+     - major
+     - None needed. The lowest plate stays above 0 V at every corner: the drop grows
+       with the input level, and the lowest plate is the bottom plate of the side with
+       the higher input, not TAP.
+     - ``int1_plate`` (row ``plate_min_v``, at least -0.3 V) at -0.6 and +0.6 Vref and
+       every corner, on the extracted int1.
+   * - R21
+     - The chopper drive overlaps: the latch pulls one line down fast and the other up
+       slowly, so the straight and crossed switches conduct together at a turn.
+     - minor
+     - Open. Two drive stages with a gate pair per path broke before making, but one
+       left the ss_cold operating point without a solution and the other stalled the
+       power-up ramp at the converter settings, so both were taken out. Neither reduced
+       the jump of v1 at a turn in int1_offset. The latch's reason text gives its real
+       load.
+     - ``chop_drive`` (row ``chop_overlap``, pending in ``signoff/pending``) and the note
+       "Chopper drive overlaps at a turn".
+   * - R22
+     - The controller's 64 start-up cycles are 21 % of every tm run and 35 % of every conv
+       run in CI, while the output common modes settle in about 8 cycles.
+     - major (CI cost)
+     - Power-up runs from a 1 us supply ramp gave 9 cycles at worst (ota1, ss_cold), so
+       the count is 32, the next power of two above twice that.
+     - ``make startup`` (``benches/long.toml``, row ``startup_settling``, recorded in
+       ``doc/runs.md``) and the start-up cases of the controller's quick bench.
+   * - R23
+     - The xschem leaves are grids of devices with a label on every pin and no wires.
+     - minor (style)
+     - Every leaf but ota1 is redrawn as a wired drawing with the same netlist text.
+     - A one-off comparison of each netlist before and after, given in the commit of each
+       cell. ota1 is not redrawn yet.
+   * - R24
+     - Magic's extraction of int1 costs 2.3 times the schematic per converter cycle, which
+       would take CI past its 120 minutes.
+     - blocker (CI)
+     - The benches simulate a lean extraction of the project's own (``layout/lean.py``):
+       MOS fingers merged into one instance with ``m``, every cap_cmim unit its own
+       instance, shorted dummies dropped, small couplings lumped to ground while every
+       coupling onto the summing nodes stays.
+     - ``make conv-timing`` on both netlists, in the note "Lean extraction of int1"
+       (1.20 times the schematic at tt, 1.24 at ff_hot); ``tests/test_lean.py``; the CI
+       wall time in ``doc/runs.md``.
