@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from .codes import VREF, CodeError
-from .post import (DOUT_BITS, bits_value, checked_code, code_from_bits, conv_figures, cycle_samples, number, rank, read_values,
-                   settling_cycle, startup_count, tm_figures)
+from .post import (DOUT_BITS, bits_value, checked_code, code_from_bits, conv_figures, cycle_samples, number, print_figures, rank,
+                   read_values, settling_cycle, startup_count, tm_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -496,8 +496,7 @@ def main(argv=None):
     except (CodeError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .codes import CodeError
 from .converter import SimulationError, Template, environment
-from .post import read_values
+from .post import print_figures, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -226,8 +226,7 @@ def main(argv=None):
     except (CodeError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

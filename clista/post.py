@@ -144,3 +144,9 @@ def startup_count(settling):
     while count <= 2 * settling:
         count *= 2
     return count
+
+
+def print_figures(figures):
+    """Each figure as name = value, counts as whole numbers."""
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -1,6 +1,10 @@
+import os
 import re
 import sys
 from collections import defaultdict
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from clista.coupling import logical_lines  # noqa: E402
 
 # Every coupling onto the summing nodes is kept, because an unequal one is an offset,
 # and so is every coupling between two of the near nets (the plates of Cs1 and Cf1, the
@@ -38,14 +42,8 @@ def kept(a, b, value):
 
 
 def read(path):
-    lines = []
-    for raw in open(path):
-        raw = raw.rstrip('\n')
-        if raw.startswith('+') and lines:
-            lines[-1] += ' ' + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
+    with open(path) as handle:
+        return logical_lines(handle.read())
 
 
 def lean(lines):
