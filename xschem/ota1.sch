@@ -296,4 +296,4 @@ T {7.8 pF bypass, so a 1.1 V output step through 7 fF more coupling from one out
 C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=C10 model=cap_cmim w=100u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 1 {name=l197 lab=BNC}
 C {lab_pin.sym} 200 2230 0 1 {name=l198 lab=VSS}
-T {as C9, for BNC} 180 2250 0 0 0.2 0.2 {}
+T {7.8 pF bypass of BNC to VSS, the same kick bound as C9} 180 2250 0 0 0.2 0.2 {}
