@@ -60,6 +60,7 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | Run | Date | Commit | Result |
 |---|---|---|---|
 | conv at tt | 2026-12-21 | 27403b1 | ran through in 70 minutes (199 cycles, 21 s a cycle): codes 6097 and 2033 against the ideal 6096 and 2032, so both inputs read one count high, an offset of about 0.25 LSB (code error 0.252 LSB); 143.7 uA from VDD; v1 swings 1.31 Vref, v2 0.66 Vref |
+| tm at tt | 2026-12-21 | 27403b1 | ran through in 130 minutes (20 ranking runs of 3 cycles, then two runs of 327 cycles side by side, the last 30 minutes beside the CI of d562668): seed 7 has the largest in-situ ota1 offset (-5.11 mV; the extraction renumbers the devices, so the seeds draw other dice than on the schematic); codes 16324 (TM = 01) and 24483 (TM = 10) against the ideal 16320 and 24480, so offset 367.6 uV (row offset, at most 400 uV, met by a margin of one count) and gain error -0.012 %; in-situ offsets -5.08 mV (ota1) and -11.35 mV (ota2) |
 
 ## Power-up and the start-up count
 
