@@ -132,10 +132,15 @@ crossed: netlists
 	signoff sim $(CROSSED) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossed
 
 # CHECK
+# The two configurations run side by side, so that int1's benches fill the cores that
+# the long converter runs leave idle. Either one failing fails the check.
 check: views
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/clista.toml
-	signoff run signoff/int1.toml
+	signoff run signoff/int1.toml > $(BUILD)/int1.signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/clista.toml; status=$$?; \
+	wait $$drawn || status=1; \
+	cat $(BUILD)/int1.signoff.log; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@ converter at @vin V, N = @n
 
 .include @header
 .include @netlist
+@int1_include
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc

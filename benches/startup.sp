@@ -6,6 +6,7 @@ converter power-up from 0 V, held in reset for @hold cycles, then released
 
 .include @header
 .include @netlist
+@int1_include
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc

@@ -4,6 +4,7 @@ test mode TM=@tm1@tm0 from power-up, N = @n
 
 .include @header
 .include @netlist
+@int1_include
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc

@@ -5,6 +5,7 @@ converter held in reset, for the offset of each mismatch seed
 
 .include @header
 .include @netlist
+@int1_include
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/clista.spice
 .include $ROOT/spice/ctrl.inc

@@ -151,12 +151,13 @@ def readout(results, vddd):
     return "\n".join(lines)
 
 
-def cmfb_node(netlist):
-    """int1's CMFB storage node: flat in its extraction, inside xota in its schematic."""
+def int1_fields(netlist):
+    """int1 from the netlist where signoff hands it over (its extraction, flat), else its schematic."""
     text = Path(netlist).read_text()
-    if not re.search(r"(?im)^\.subckt\s+int1\s", text):
-        raise CodeError(f"{netlist} holds no int1")
-    return "xota_cmc" if re.search(r"(?i)\sxota_cmc\s", text) else "xota.cmc"
+    if re.search(r"(?im)^\.subckt\s+int1\s", text):
+        node = "xota_cmc" if re.search(r"(?i)\sxota_cmc\s", text) else "xota.cmc"
+        return {"int1_include": "", "int1_cmc": node}
+    return {"int1_include": ".include $ROOT/spice/int1.spice", "int1_cmc": "xota.cmc"}
 
 
 def common_fields(header, netlist, stop, nodes=(), solver=SOLVER):
@@ -165,9 +166,8 @@ def common_fields(header, netlist, stop, nodes=(), solver=SOLVER):
         "netlist": netlist,
         "options": f".option {solver['options']}",
         "transient": transient(stop, nodes, solver),
-        "int1_cmc": cmfb_node(netlist),
         "cmfb_start": "0.75",
-    }
+    } | int1_fields(netlist)
 
 
 def osr_fields(n):

@@ -101,4 +101,15 @@ xchin VDD VSS VGB VGA OIP OIN CHOP CHOPB chopper
 xota VDD VSS OIP OIN OOP OON VCM IB P1 P1B P2 P2B ota1
 xchout VDD VSS OOP OON V1P V1N CHOP CHOPB chopper
 
+* WIRE LOADS
+* estimates for the converter benches that simulate this schematic; the drawing's own
+* wiring replaces them in the extraction, and LVS leaves them out
+xwga VGA VSS cparasitic c=30f
+xwgb VGB VSS cparasitic c=30f
+xwoip OIP VSS cparasitic c=10f
+xwoin OIN VSS cparasitic c=10f
+xwv1p V1P VSS cparasitic c=50f
+xwv1n V1N VSS cparasitic c=50f
+xwbp BP VSS cparasitic c=20f
+xwbn BN VSS cparasitic c=20f
 .ends int1

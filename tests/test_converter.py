@@ -97,17 +97,24 @@ def cells(tmp_path):
     return path
 
 
-def test_cmfb_node(tmp_path):
+def test_int1_fields(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(FLAT)
-    assert converter.cmfb_node(path) == "xota_cmc"
+    assert converter.int1_fields(path) == {"int1_include": "", "int1_cmc": "xota_cmc"}
     path.write_text(NESTED)
-    assert converter.cmfb_node(path) == "xota.cmc"
+    assert converter.int1_fields(path) == {"int1_include": "", "int1_cmc": "xota.cmc"}
     path.write_text(FLAT.replace("int1", "int2"))
-    with pytest.raises(CodeError):
-        converter.cmfb_node(path)
+    assert converter.int1_fields(path) == {"int1_include": ".include $ROOT/spice/int1.spice", "int1_cmc": "xota.cmc"}
     with pytest.raises(OSError):
-        converter.cmfb_node(tmp_path / "absent.spice")
+        converter.int1_fields(tmp_path / "absent.spice")
+
+
+def test_schematic_int1_comes_from_the_deck(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ota1 a b\n.ends\n")
+    text = converter.deck("conv", fields("conv", path))
+    assert text.count(".subckt int1 ") == 1 and "xwga VGA VSS cparasitic" in text
+    assert ".ic v(xdut.xint1.xota.cmc)=0.75\n" in text
 
 
 def fields(template, netlist):

@@ -227,6 +227,16 @@ C {lab_pin.sym} 620 1290 0 1 {name=l149 lab=BN}
 C {lab_pin.sym} 580 1320 0 0 {name=l150 lab=P1B}
 C {lab_pin.sym} 620 1350 0 1 {name=l151 lab=SNB}
 C {lab_pin.sym} 620 1320 0 1 {name=l152 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 800 1320 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 1290 0 1 {name=l153 lab=XP}
+C {lab_pin.sym} 800 1350 0 1 {name=l154 lab=VSS}
+T {folding node wiring, an estimate for the schematic runs; LVS leaves it out} 780 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1320 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 1290 0 1 {name=l155 lab=XN}
+C {lab_pin.sym} 1000 1350 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 1 {name=l157 lab=CMC}
+C {lab_pin.sym} 0 1570 0 1 {name=l158 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=MA1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} -20 1760 0 0 {name=l160 lab=VR}
