@@ -190,9 +190,11 @@ test that covers it now.
        sides with mirrored risers. P1 now couples 0.073 fF to both BP and BN.
      - The bench ``coupling`` of ``signoff/int1.toml`` prints the differences from the
        extraction, held by rows of our own (clock pairs and twins within 0.03 fF, ground
-       within 1 fF). ``switch_offset`` (int1_offset, 20 samples) and tm at every corner
-       run on the extracted int1. conv at tt on the first drawing read one count high
-       (``doc/runs.md``).
+       within 1 fF). ``switch_offset`` (int1_offset, 20 samples) runs on the extracted
+       int1. tm and conv at tt on the first drawing read 4 and 1 counts high
+       (``doc/runs.md``). tm and conv in CI still include the schematic int1, because
+       the extracted int1 took CI past its 120 minutes (item converter_extracted of
+       ``signoff/pending``).
    * - R19
      - The first drawing couples ota1's output OOP into its own cascode bias (BPC 51 fF
        to OOP against 2.6 fF to OON, BNC 36.7 fF against 6.4 fF), both servo nets of
@@ -248,5 +250,8 @@ test that covers it now.
        instance, shorted dummies dropped, small couplings lumped to ground while every
        coupling onto the summing nodes stays.
      - ``make conv-timing`` on both netlists, in the note "Lean extraction of int1"
-       (1.20 times the schematic at tt, 1.24 at ff_hot); ``tests/test_lean.py``; the CI
-       wall time in ``doc/runs.md``.
+       (1.20 times the schematic at tt, 1.24 at ff_hot); ``tests/test_lean.py``. The
+       block benches simulate it in CI. tm and conv do not yet, because on the machine
+       of 2026-12-21 the converter cost about twice as much a cycle as the day before
+       and CI with the extracted int1 would have taken about 150 minutes (note
+       "Converter benches in CI on the extracted int1").
