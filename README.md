@@ -31,46 +31,57 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-int1 is drawn (`layout/int1.py`, DRC clean and LVS matched in `signoff/int1.toml`), but every bench below except int1_loop still simulates the schematic int1, so every other figure is from the schematic. int1_loop simulates the extracted int1 (`signoff sim signoff/int1.toml int1_loop` at each corner on 2026-12-21, outside CI). CI means the run of `make check` (`signoff run signoff/clista.toml` and `signoff run signoff/int1.toml`) on a clean clone of commit d313816 on 2026-12-20 at tt, ss_cold and ff_hot: exit 0, SIGNOFF OPEN for both configurations, 68 minutes wall and 487 core-minutes on 8 cores. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
+int1 is drawn (`layout/int1.py`) and every block bench that holds it simulates its lean extraction, capacitance only (the note "Lean extraction of int1"). tm and conv still include the schematic int1 with its estimated wire loads, because with the extracted int1 they took CI past its 120 minutes on the machine of 2026-12-21 (the note "Converter benches in CI on the extracted int1", item converter_extracted of `signoff/pending`). Every figure below says which int1 it comes from.
 
-| Row | Limit | Worst figure (corner) | Run | Status |
-|---|---|---|---|---|
-| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10, in-situ ota1 offset -4.2 to -4.5 mV) | CI | met |
-| Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | CI | met |
-| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | CI | met |
-| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | CI | met |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 142.2 uA (tt) | CI | met |
-| ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 94.7 deg (ff_hot) | CI | met |
-| ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 86.8 deg (ff_hot) | CI | met |
-| ota2 phase margin (ota2_pm) | 60 deg min | 84.7 deg (ff_hot) | CI | met |
-| ota2 CM loop phase margin (ota2_cm_pm) | 50 deg min | 69.3 deg (ss_cold) | CI | met |
-| Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | CI | met |
-| Controller reset test (logic_reset) | 0 unknown outputs | 0 | CI | met |
-| int1 layout: DRC, LVS and the planted layout fault (signoff/int1.toml) | 0 errors, a match | DRC clean, LVS matched (201 devices, 667 x 299 um), fault caught by LVS | CI | met |
-| ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | 88.6 deg (ff_hot, extracted int1; unity gain at 5.8 MHz against 9.0 MHz in ota1_loop) | signoff sim | met |
-| ota1 CM loop phase margin inside the drawn int1 (own) | 50 deg min | 88.5 deg (ff_hot, extracted int1) | signoff sim | met |
-| Offset spread, noise, agreement (model rows) | | model not built | | pending |
-| Controller bench against the model, flow and slack | | not built | | pending |
-| ota1 and ota2 phase margin in hold and reset (own) | 45 deg min | 75.4 deg (ota1 reset, ff_hot) | CI | met |
-| ota1 DC gain (own) | 80 dB min | 92.7 dB (ff_hot) | CI | met |
-| ota1 and ota2 DC gain with the outputs at 0.75 and 2.25 V (own) | 80 dB min | 82.8 dB (ota2, ff_hot); 81.4 dB at the ff_hot_low crossing | CI; make crossed | met |
-| ota1 slew current per side (own) | 12.5 uA min | 13.3 uA (ss_cold) | CI | met |
-| Bootstrapped switch on-resistance (own) | 500 ohm | 260 ohm (ff_hot) | CI | met |
-| Bootstrapped switch, largest oxide and channel voltage (own) | 3.7 V | 3.61 V (ff_hot) | CI | met |
-| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0015 % (ss_cold); extracted int1 0.0147 % at ss_cold in a scratch run | CI | met on the schematic, pending drawn |
-| int1 largest step, slew to 90 % (own) | 250 ns | 198 ns (ss_cold) | CI | met |
-| int1 gain error from single steps at +0.5 Vref (own) | 0.1 % | 0.026 % (ff_hot) | CI | met |
-| int1 offset from switch charge, 20 mismatch samples (own) | 200 uV | 44.7 uV (tt) | CI | met |
-| Comparator offset through the loop at N = 256, 20 mismatch samples (own) | 40 uV | 4.6 uV (tt; comparator offset -8.5 to +16.6 mV) | CI | met |
-| Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 17.2 ns (ss_cold) | CI | met |
-| Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | CI | met |
-| Non-overlap gap (own) | 5 ns min | 6.9 ns (ss_cold); 5.06 ns at the ff_cold crossing | CI; make crossed | met |
-| lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | CI | met |
-| Controller quick bench failures (own) | 0 | 0 of 34 cases | CI | met |
-| Code error at +-0.572 Vref (own) | 3 LSB | 0.153 LSB (ss_cold, earlier OTAs) | make conv-edge | met |
-| Codes with a disturbed CMFB start (own) | 1 count | 0 counts (tt, earlier OTAs) | make cmfb-start | met |
+The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1's configuration at commit bdd2ee8 on 2026-12-21, which ended in SIGNOFF PASS. CI d5bdc26 is the last whole CI (`make check` on a clean clone, 2026-12-20, schematic int1 everywhere, start-up count 64, 73 minutes on 8 cores). CI d562668 is the clean-clone CI of 2026-12-21 with the extracted int1, stopped after 63 minutes, by which time its block benches had finished at all three corners. `signoff sim` names a run of one bench outside CI on the same day. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
 
-The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, 7.8 to 13 s a cycle depending on how many runs share the machine (doc/notes/converter-speed.md), against the 2 s budget of the plan, so CI takes longer than the 45 minutes aimed at (the wall time and core-minutes of each CI run are in doc/runs.md). The conv_edge and cmfb-start rows come from runs with the OTAs before their cascode bias servos, and have not been run again.
+| Row | Limit | Worst figure (corner) | int1 | Run | Status |
+|---|---|---|---|---|---|
+| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10) | schematic | CI d5bdc26 | met |
+| | | 367.6 uV (tt only, seed 7, drawing before the coupling repair) | extracted | `signoff sim` | met, other corners not run |
+| Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | schematic | CI d5bdc26 | met |
+| | | 0.012 % (tt only, drawing before the coupling repair) | extracted | `signoff sim` | met, other corners not run |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | schematic | CI d5bdc26 | met |
+| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | schematic | CI d5bdc26 | met |
+| | | 0.25 LSB (tt only, one count high at both inputs, drawing before the coupling repair) | extracted | `signoff sim` | met, other corners not run |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 142.2 uA (tt); 143.7 uA with the extracted int1 | schematic; extracted | CI d5bdc26; `signoff sim` | met |
+| ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 94.8 deg (ff_hot) | none (ota1 bench) | CI d562668 | met |
+| ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 86.6 deg (ff_hot) | none | CI d562668 | met |
+| ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | 91.1 deg (ff_hot) | extracted | `signoff run signoff/int1.toml` | met |
+| ota1 CM loop phase margin inside the drawn int1 (own) | 50 deg min | 88.8 deg (ff_hot) | extracted | `signoff run signoff/int1.toml` | met |
+| ota2 phase margin (ota2_pm) | 60 deg min | 84.7 deg (ff_hot) | none | CI d562668 | met |
+| ota2 CM loop phase margin (ota2_cm_pm) | 50 deg min | 69.3 deg (ss_cold) | none | CI d562668 | met |
+| Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | none | CI d562668 | met |
+| Controller reset test (logic_reset) | 0 unknown outputs | 0 | none | CI d562668 | met |
+| int1 layout: DRC, LVS, couplings and the planted layout fault (`signoff/int1.toml`) | 0 errors, a match | DRC clean, LVS matched (203 devices, 715 x 430 um), fault caught by LVS, SIGNOFF PASS | extracted | `signoff run signoff/int1.toml` | met |
+| Clock and twin couplings of BP/BN and VGA/VGB, differences (own) | 0.03 fF | 0.0013 fF (clock), 0.0055 fF (twin) | extracted (Magic) | `signoff run signoff/int1.toml` | met |
+| Ground capacitance of BP/BN and VGA/VGB, difference (own) | 1 fF | 0.064 fF | extracted | `signoff run signoff/int1.toml` | met |
+| Output coupling onto ota1's cascode bias and folding nodes, differences (own) | 7 fF, 0.03 fF | 0.008 fF, 0.0000 fF | extracted | `signoff run signoff/int1.toml` | met |
+| Offset spread, noise, agreement (model rows) | | model not built | | | pending |
+| Controller bench against the model, flow and slack | | not built | | | pending |
+| ota1 and ota2 phase margin in hold and reset (own) | 45 deg min | 75.4 deg (ota1 reset, ff_hot) | none | CI d5bdc26 | met |
+| ota1 DC gain (own) | 80 dB min | 92.7 dB (ff_hot) | none | CI d5bdc26 | met |
+| ota1 and ota2 DC gain with the outputs at 0.75 and 2.25 V (own) | 80 dB min | 82.8 dB (ota2, ff_hot); 81.4 dB at the ff_hot_low crossing | none | CI d5bdc26; make crossed | met |
+| ota1 slew current per side (own) | 12.5 uA min | 13.3 uA (ss_cold) | none | CI d5bdc26 | met |
+| Bootstrapped switch on-resistance (own) | 500 ohm | 260 ohm (ff_hot) | none | CI d562668 | met |
+| Bootstrapped switch, largest oxide and channel voltage (own) | 3.7 V | 3.61 V (ff_hot) | none | CI d562668 | met |
+| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0061 % (ss_cold) | extracted | CI d562668 | met |
+| int1 largest step, slew to 90 % (own) | 250 ns | 213 ns (ss_cold) | extracted | CI d562668 | met |
+| int1 gain error from single steps at +0.5 Vref (own) | 0.1 % | 0.038 % (ff_hot) | extracted | CI d562668 | met |
+| int1 offset from switch charge, 20 mismatch samples (own) | 200 uV | 108.9 uV (tt) | extracted | CI d562668 | met |
+| Lowest Cs1 plate voltage in the gaps, +-0.6 Vref (own) | -0.3 V min | 0.081 V (ff_hot); 0.49 V at ff_hot on the extraction of the drawing before the coupling repair | schematic; extracted | `signoff sim` | met |
+| Chopper paths conducting together at a turn (own) | 0 ns | 2.20 ns (ss_cold, drawing before the coupling repair); 1.27 ns with the schematic int1 | extracted; schematic | `signoff sim` | pending |
+| Comparator offset through the loop at N = 256, 20 mismatch samples (own) | 40 uV | 4.6 uV (tt) | schematic | CI d5bdc26 | met |
+| Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 17.2 ns (ss_cold) | none | CI d562668 | met |
+| Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | none | CI d562668 | met |
+| Non-overlap gap (own) | 5 ns min | 6.9 ns (ss_cold); 5.06 ns at the ff_cold crossing | none | CI d562668; make crossed | met |
+| lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | none | CI d5bdc26 | met |
+| Controller quick bench failures (own) | 0 | 0 of 34 cases, start-up count 32 | none | CI d562668 | met |
+| Start-up settling after a 1 us supply ramp (own, long run) | 16 cycles | 9 cycles (ota1, ss_cold) | schematic | make startup | met |
+| Code error at +-0.572 Vref (own, long run) | 3 LSB | 0.153 LSB (ss_cold, earlier OTAs) | schematic | make conv-edge | met |
+| Codes with a disturbed CMFB start (own, long run) | 1 count | 0 counts (tt, earlier OTAs) | schematic | make cmfb-start | met |
+
+The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock. On 2026-12-21 a cycle cost 15.7 s on the schematic int1 and 18.9 s on its extraction at tt with about seven runs sharing the machine, against the 2 s budget of the plan (item cpu_budget). The conv_edge and cmfb-start rows come from runs with the OTAs before their cascode bias servos, and have not been run again.
 
 ## Commands
 
@@ -79,8 +90,8 @@ The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock, 7.8 t
 | Command | What it does |
 |---|---|
 | `make` | Builds every view (the xschem netlists, the controller's cosimulation library and the layout of int1) and runs conv at tt (about half an hour to an hour on a shared machine) |
-| `make check` | The builds, the Python tests, `signoff run signoff/clista.toml` and `signoff run signoff/int1.toml`, as CI runs them (never the conversion of `make`) |
-| `make layout` | Draws int1 with `layout/int1.py` into `build/gds/int1.gds`, writes `doc/plots/int1_layout.png`, and writes the LVS netlist of int1 without its estimated wire loads |
+| `make check` | The builds, the Python tests, and `signoff run signoff/clista.toml` and `signoff run signoff/int1.toml` side by side, as CI runs them (never the conversion of `make`) |
+| `make layout` | Draws int1 with `layout/int1.py` into `build/gds/int1.gds`, writes `doc/plots/int1_layout.png` and the LVS netlist of int1 without its estimated wire loads, extracts the drawing with Magic into `build/magic/int1.spice` and writes the lean netlist `build/lean/int1.spice` with `layout/lean.py` |
 | `make conv CORNER=tt` | Whole converter at +0.5 and -0.5 Vref, N = 128, each from power-up (rows code_error_tt, code_error, supply_current) |
 | `make tm CORNER=tt` | The 20-seed ranking of the in-situ ota1 offset, then TM = 01 and TM = 10 at N = 256 at the worst seed (rows offset, gain_error) |
 | `make conv-edge CORNER=tt` | Whole converter at +-0.572 Vref, where the integrators swing furthest |
@@ -105,7 +116,7 @@ conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edg
 | `rtl/` | The controller |
 | `benches/` | ngspice decks, one bench a file, the cosimulation wrapper and the long-run configuration |
 | `clista/` | Python package: code to volts, the production screen, the converter benches' figures, the int1_loop bench on the extracted int1 |
-| `layout/` | The KLayout script that draws int1 from IHP's PCells |
+| `layout/` | The KLayout script that draws int1 from IHP's PCells, and the script that writes its lean extraction |
 | `signoff/` | `clista.toml` and `int1.toml`, the copies of the locked limits, and `pending` |
 | `doc/` | Design review table, design-failure notes, run records, the layout plot |
 | `tests/` | Python tests, the controller's Icarus benches, planted faults |
