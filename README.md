@@ -33,7 +33,7 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 int1 is drawn (`layout/int1.py`) and every block bench that holds it simulates its lean extraction, capacitance only (the note "Lean extraction of int1"). tm and conv still include the schematic int1 with its estimated wire loads, because with the extracted int1 they took CI past its 120 minutes on the machine of 2026-12-21 (the note "Converter benches in CI on the extracted int1", item converter_extracted of `signoff/pending`). Every figure below says which int1 it comes from.
 
-The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1's configuration at commit bdd2ee8 on 2026-12-21, which ended in SIGNOFF PASS. CI d5bdc26 is the last whole CI (`make check` on a clean clone, 2026-12-20, schematic int1 everywhere, start-up count 64, 73 minutes on 8 cores). CI d562668 is the clean-clone CI of 2026-12-21 with the extracted int1, stopped after 63 minutes, by which time its block benches had finished at all three corners. `signoff sim` names a run of one bench outside CI on the same day. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
+The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1's configuration on the sources of commit bdd2ee8 on 2026-12-21, which ended in SIGNOFF PASS. CI d5bdc26 is the last whole CI (`make check` on a clean clone, 2026-12-20, schematic int1 everywhere, start-up count 64, 73 minutes on 8 cores). CI d562668 is the clean-clone CI of 2026-12-21 with the extracted int1, stopped after 63 minutes, by which time its block benches had finished at all three corners. `signoff sim` names a run of one bench outside CI on the same day, and `make logic-quick` and `make logic-reset` the controller's benches run by hand on it. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
 
 | Row | Limit | Worst figure (corner) | int1 | Run | Status |
 |---|---|---|---|---|---|
@@ -51,8 +51,8 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | ota1 CM loop phase margin inside the drawn int1 (own) | 50 deg min | 88.8 deg (ff_hot) | extracted | `signoff run signoff/int1.toml` | met |
 | ota2 phase margin (ota2_pm) | 60 deg min | 84.7 deg (ff_hot) | none | CI d562668 | met |
 | ota2 CM loop phase margin (ota2_cm_pm) | 50 deg min | 69.3 deg (ss_cold) | none | CI d562668 | met |
-| Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | none | CI d562668 | met |
-| Controller reset test (logic_reset) | 0 unknown outputs | 0 | none | CI d562668 | met |
+| Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | none | CI d5bdc26 | met |
+| Controller reset test (logic_reset) | 0 unknown outputs | 0, start-up count 32 | none | `make logic-reset` | met |
 | int1 layout: DRC, LVS, couplings and the planted layout fault (`signoff/int1.toml`) | 0 errors, a match | DRC clean, LVS matched (203 devices, 715 x 430 um), fault caught by LVS, SIGNOFF PASS | extracted | `signoff run signoff/int1.toml` | met |
 | Clock and twin couplings of BP/BN and VGA/VGB, differences (own) | 0.03 fF | 0.0013 fF (clock), 0.0055 fF (twin) | extracted (Magic) | `signoff run signoff/int1.toml` | met |
 | Ground capacitance of BP/BN and VGA/VGB, difference (own) | 1 fF | 0.064 fF | extracted | `signoff run signoff/int1.toml` | met |
@@ -76,7 +76,7 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | none | CI d562668 | met |
 | Non-overlap gap (own) | 5 ns min | 6.9 ns (ss_cold); 5.06 ns at the ff_cold crossing | none | CI d562668; make crossed | met |
 | lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | none | CI d5bdc26 | met |
-| Controller quick bench failures (own) | 0 | 0 of 34 cases, start-up count 32 | none | CI d562668 | met |
+| Controller quick bench failures (own) | 0 | 0 of 34 cases, start-up count 32 | none | `make logic-quick` | met |
 | Start-up settling after a 1 us supply ramp (own, long run) | 16 cycles | 9 cycles (ota1, ss_cold) | schematic | make startup | met |
 | Code error at +-0.572 Vref (own, long run) | 3 LSB | 0.153 LSB (ss_cold, earlier OTAs) | schematic | make conv-edge | met |
 | Codes with a disturbed CMFB start (own, long run) | 1 count | 0 counts (tt, earlier OTAs) | schematic | make cmfb-start | met |
