@@ -86,13 +86,20 @@ MAXSTEP ?= 20n
 RTOL ?= 1e-3
 CTOL ?= 1e-14
 
-.PHONY: conv conv-edge tm cmfb-start startup conv-timing timing step-check
+.PHONY: conv conv-edge tm tm-drawn conv-drawn cmfb-start startup conv-timing timing step-check
 
 conv: views
 	signoff sim signoff/clista.toml conv --corner $(CORNER)
 
 tm: views
 	signoff sim signoff/clista.toml tm --corner $(CORNER)
+
+# tm and conv on the extracted int1
+tm-drawn: views
+	signoff sim $(LONG) tm --corner $(CORNER) --out $(BUILD)/drawn/tm/$(CORNER)
+
+conv-drawn: views
+	signoff sim $(LONG) conv --corner $(CORNER) --out $(BUILD)/drawn/conv/$(CORNER)
 
 conv-edge: views
 	signoff sim $(LONG) conv_edge --corner $(CORNER)

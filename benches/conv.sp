@@ -1,5 +1,5 @@
-converter at @vin V, N = @n
-* The start-up reset, then one conversion.
+converter at @vin1 V, then @vin2 V, N = @n
+* The start-up reset, then two conversions.
 
 .include @header
 .include @netlist
@@ -10,8 +10,8 @@ converter at @vin V, N = @n
 .include $ROOT/benches/converter.inc
 .ic v(xdut.xint1.@int1_cmc)=@cmfb_start
 
-.param vin1=@vin vin2=@vin tm1a=0 tm0a=0 tm1b=0 tm0b=0 osr1=@osr1 osr0=@osr0
-.param tstep=1 trelease=250n cmfb_offset=@cmfb_offset
+.param vin1=@vin1 vin2=@vin2 tm1a=0 tm0a=0 tm1b=0 tm0b=0 osr1=@osr1 osr0=@osr0
+.param tstep=@tstep trelease=250n cmfb_offset=@cmfb_offset
 @options
 
 .control
@@ -24,7 +24,7 @@ save i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 * SUPPLY CURRENT OVER THE FIRST CONVERSION AND ITS RESET CYCLES
 meas tran ivdd avg i(vdd) from=@tstart to=@tdone
 
-* LARGEST SWING OF EACH INTEGRATOR
+* LARGEST SWING OF EACH INTEGRATOR, OVER BOTH CONVERSIONS
 let v1swing = vecmax(abs(v(xdut.v1p) - v(xdut.v1n)))
 let v2swing = vecmax(abs(v(xdut.v2p) - v(xdut.v2n)))
 print v1swing v2swing

@@ -263,7 +263,8 @@ def rank_offsets(header, netlist, folder, seeds, cycles):
         path.write_text(mismatch_header(text, seed))
         fields = common_fields(path, netlist, stop) | {"tmeasure": seconds((cycles - 1) * PERIOD + STROBE)}
         runs.append((deck("tm_rank", fields), f"rank_s{seed:02d}", stop))
-    logs = simulate_all(runs, folder)
+    # every seed at once, so that the test-mode runs that wait for the ranking start early
+    logs = simulate_all(runs, folder, parallel=len(runs))
     offsets = {}
     for seed in seeds:
         values = read_values(logs[f"rank_s{seed:02d}"], ["vos1", "vos2"])
@@ -314,39 +315,39 @@ def tm(header, netlist, folder, seeds=RANK_SEEDS, cycles=RANK_CYCLES, n=TM_N):
 
 # CONVERSIONS
 def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offset=0.0, name="conv"):
-    """Conversions of +vin and of -vin (V), each from power-up, and the supply current of the first."""
+    """A conversion of +vin (V) from power-up and the next one of -vin, and the supply current of the first."""
     vddd = header_param(header.read_text(), "vddd")
     first = FIRST_CYCLE + n
-    stop = (first + 2) * PERIOD
+    second = first + RESET_CYCLES + n
+    stop = (second + 2) * PERIOD
 
-    # The two inputs run side by side, each from power-up, to halve the wall time.
-    runs = []
-    for sign, value in (("pos", vin), ("neg", -vin)):
-        fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
-            "vin": f"{value:g}",
-            "cmfb_offset": f"{cmfb_offset:g}",
-            "cmfb_start": f"{0.75 + cmfb_offset:g}",
-            "readout": readout(1, vddd),
-            "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
-            "tdone": seconds(first * PERIOD),
-        }
-        runs.append((deck("conv", fields), f"{name}_{sign}", stop))
-    logs = simulate_all(runs, folder)
-    (code_pos,) = read_codes(logs[f"{name}_pos"], [(first, 0)], vddd, n, folder / f"{name}_pos.log")
-    (code_neg,) = read_codes(logs[f"{name}_neg"], [(first, 0)], vddd, n, folder / f"{name}_neg.log")
-    values = read_values(logs[f"{name}_pos"], ["ivdd", "v1swing", "v2swing"])
-    other = read_values(logs[f"{name}_neg"], ["v1swing", "v2swing"])
+    # One run converts both inputs, because a second start-up costs more CPU time than
+    # the second run saves in wall time. The input turns in the first reset cycle
+    # after the first result.
+    fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
+        "vin1": f"{vin:g}",
+        "vin2": f"{-vin:g}",
+        "tstep": seconds(first * PERIOD + RSTN_RISE),
+        "cmfb_offset": f"{cmfb_offset:g}",
+        "cmfb_start": f"{0.75 + cmfb_offset:g}",
+        "readout": readout(2, vddd),
+        "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
+        "tdone": seconds(first * PERIOD),
+    }
+    log = simulate(deck("conv", fields), folder, name, stop)
+    code_pos, code_neg = read_codes(log, [(first, 0), (second, 0)], vddd, n, folder / f"{name}.log")
+    values = read_values(log, ["ivdd", "v1swing", "v2swing"])
     drawn = -values["ivdd"]
     if drawn <= 0:
-        raise SimulationError(f"VDD delivers no current in {folder / (name + '_pos.log')} ({drawn * 1e6:.3g} uA)")
+        raise SimulationError(f"VDD delivers no current in {folder / (name + '.log')} ({drawn * 1e6:.3g} uA)")
 
     figures = conv_figures(code_pos, code_neg, vin, -vin, n)
     figures |= {
         "code_pos": code_pos,
         "code_neg": code_neg,
         "iavg_ua": drawn * 1e6,
-        "v1_swing_vref": max(values["v1swing"], other["v1swing"]) / VREF,
-        "v2_swing_vref": max(values["v2swing"], other["v2swing"]) / VREF,
+        "v1_swing_vref": values["v1swing"] / VREF,
+        "v2_swing_vref": values["v2swing"] / VREF,
     }
     return figures
 
@@ -445,7 +446,9 @@ def timing(header, netlist, folder, vin, solver=SOLVER, cycles=TIMING_CYCLES):
         raise CodeError(f"the timing run lasts a whole number of cycles, not {cycles!r}")
     stop = cycles * PERIOD
     fields = common_fields(header, netlist, stop, (), solver) | osr_fields(CONV_N) | {
-        "vin": f"{vin:g}",
+        "vin1": f"{vin:g}",
+        "vin2": f"{vin:g}",
+        "tstep": "1",
         "cmfb_offset": "0",
         "readout": "rusage all",
         "tstart": "0",

@@ -122,7 +122,7 @@ def fields(template, netlist):
     extra = {
         "tm_rank": {"tmeasure": "2.45u"},
         "tm": converter.osr_fields(256) | {"tm1": 0, "tm0": 1, "readout": converter.readout(1, 1.2), "treset": "66.45u", "tfirst": "69.45u"},
-        "conv": converter.osr_fields(128) | {"vin": "0.75", "cmfb_offset": "0", "tstep": "197.5u", "readout": converter.readout(2, 1.2),
+        "conv": converter.osr_fields(128) | {"vin1": "0.75", "vin2": "-0.75", "cmfb_offset": "0", "tstep": "165.25u", "readout": converter.readout(2, 1.2),
                                              "tstart": "67u", "tdone": "197u"},
     }
     return base | extra[template]
@@ -228,9 +228,8 @@ def fake_simulate(codes, current=-210e-6):
         if name in ("tm01", "tm10"):
             log += result_lines(1, 293, codes[0], 0b0101) if name == "tm01" else result_lines(1, 293, codes[1], 0b1001)
             return log + "vos1 = -4.1e-3\nvos2 = 2.1e-3\nfirst_v1p = 1.52\nfirst_v1n = 1.48\nfirst_v2p = 1.41\nfirst_v2n = 1.45\n"
-        log += result_lines(1, 165, codes[0] if name.endswith("_pos") else codes[1], 0)
-        swing = "v1swing = 1.2\nv2swing = 1.35\n" if name.endswith("_pos") else "v1swing = 1.1\nv2swing = 1.05\n"
-        return log + f"ivdd = {current:e} from= 3.5e-05 to= 1.65e-04\n" + swing
+        log += result_lines(1, 165, codes[0], 0) + result_lines(2, 295, codes[1], 0)
+        return log + f"ivdd = {current:e} from= 3.5e-05 to= 1.65e-04\nv1swing = 1.2\nv2swing = 1.35\n"
     return simulate
 
 
@@ -297,9 +296,12 @@ def test_conv_known_answer(run_folder, monkeypatch):
     assert figures["code_error_lsb"] == pytest.approx(4 * 0.252, abs=0.01)
     assert figures["iavg_ua"] == pytest.approx(210)
     assert figures["v2_swing_vref"] == pytest.approx(0.9)
-    text = (run_folder / "conv_pos.sp").read_text()
-    assert "vin1=0.75 vin2=0.75 " in text and "avg i(vdd) from=35u to=165u" in text
-    assert "vin1=-0.75 vin2=-0.75 " in (run_folder / "conv_neg.sp").read_text()
+    text = (run_folder / "conv.sp").read_text()
+    assert "vin1=0.75 vin2=-0.75 " in text and "tstep=165.25u " in text
+    assert "avg i(vdd) from=35u to=165u" in text
+    assert "when v(drdy)=0.6 rise=2" in text
+    # 37 cycles to the first conversion, 128 + 2 + 128 cycles to the second result
+    assert f"tran {converter.SOLVER['tmax']} 297u 0 " in text
     assert re.search(r"(?m)^option reltol=1e-3 ", text)
 
 
@@ -318,8 +320,8 @@ def test_cmfb_start_shift(run_folder, monkeypatch):
     figures = converter.cmfb_start(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75, 0.3)
     assert figures["cmfb_shift_pos_counts"] == -1 and figures["cmfb_shift_neg_counts"] == 2
     assert figures["cmfb_shift_counts"] == 2
-    assert "cmfb_offset=0.3" in (run_folder / "conv_cmfb_pos.sp").read_text()
-    assert "cmfb_offset=0\n" in (run_folder / "conv_pos.sp").read_text()
+    assert "cmfb_offset=0.3" in (run_folder / "conv_cmfb.sp").read_text()
+    assert "cmfb_offset=0\n" in (run_folder / "conv.sp").read_text()
 
 
 # COMMAND
@@ -328,7 +330,7 @@ def test_main_prints_figures(run_folder, monkeypatch, capsys):
     assert converter.main(["conv_edge"]) == 0
     out = capsys.readouterr().out
     assert "code_pos = 6098\n" in out and re.search(r"(?m)^code_error_lsb = \d", out)
-    assert "vin1=0.858 " in (run_folder / "conv_pos.sp").read_text()
+    assert "vin1=0.858 vin2=-0.858 " in (run_folder / "conv.sp").read_text()
 
 
 def test_main_fails_on_a_failed_run(run_folder, monkeypatch, capsys):
