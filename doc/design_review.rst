@@ -238,9 +238,10 @@ test that covers it now.
    * - R23
      - The xschem leaves are grids of devices with a label on every pin and no wires.
      - minor (style)
-     - Every leaf but ota1 is redrawn as a wired drawing with the same netlist text.
+     - Every leaf is redrawn as a wired drawing with the same netlist text, ota1 last.
      - A one-off comparison of each netlist before and after, given in the commit of each
-       cell. ota1 is not redrawn yet.
+       cell, and each cell's bench before and after. The planted ota1 fault was made
+       again against the new drawing and changes the same two devices.
    * - R24
      - Magic's extraction of int1 costs 2.3 times the schematic per converter cycle, which
        would take CI past its 120 minutes.

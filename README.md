@@ -92,8 +92,9 @@ The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock. On 20
 | `make` | Builds every view (the xschem netlists, the controller's cosimulation library and the layout of int1) and runs conv at tt (about half an hour to an hour on a shared machine) |
 | `make check` | The builds, the Python tests, and `signoff run signoff/clista.toml` and `signoff run signoff/int1.toml` side by side, as CI runs them (never the conversion of `make`) |
 | `make layout` | Draws int1 with `layout/int1.py` into `build/gds/int1.gds`, writes `doc/plots/int1_layout.png` and the LVS netlist of int1 without its estimated wire loads, extracts the drawing with Magic into `build/magic/int1.spice` and writes the lean netlist `build/lean/int1.spice` with `layout/lean.py` |
-| `make conv CORNER=tt` | Whole converter at +0.5 and -0.5 Vref, N = 128, each from power-up (rows code_error_tt, code_error, supply_current) |
+| `make conv CORNER=tt` | Whole converter from power-up at +0.5 Vref and then at -0.5 Vref in the same run, N = 128 (rows code_error_tt, code_error, supply_current) |
 | `make tm CORNER=tt` | The 20-seed ranking of the in-situ ota1 offset, then TM = 01 and TM = 10 at N = 256 at the worst seed (rows offset, gain_error) |
+| `make tm-drawn CORNER=tt`, `make conv-drawn CORNER=tt` | tm and conv with the extracted int1, outside CI |
 | `make conv-edge CORNER=tt` | Whole converter at +-0.572 Vref, where the integrators swing furthest |
 | `make cmfb-start` | conv at tt, then again with both CMFB storage nodes started 0.3 V off (design review R5) |
 | `make startup CORNER=ss_cold` | Power-up from 0 V with a 1 us supply ramp: the cycles that each OTA's output common mode takes to come within 10 mV of its final value, then the cycle in which the controller releases the integrators |
@@ -103,7 +104,7 @@ The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock. On 20
 | `make crossed` | Every block bench at six crossings of the supply and temperature ranges that the locked corners leave out (`benches/crossed.toml`), outside CI |
 | `make logic-quick`, `make logic-reset` | The controller's quick bench and its reset test in Icarus |
 
-conv and tm are command benches of `signoff/clista.toml` and run in CI. conv_edge, conv_cmfb, conv_step, startup and the timing runs are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
+conv and tm are command benches of `signoff/clista.toml` and run in CI. Their runs on the extracted int1, conv_edge, conv_cmfb, conv_step, startup and the timing runs are too long for CI and use `benches/long.toml`, which includes the same locked limits and lists the same cells. Converter runs are recorded in `doc/runs.md`.
 
 `python3 -m clista.screen CODE01 CODE10` is the production screen: it turns the two test-mode codes at N = 256 into offset, gain error and a pass or fail against 400 uV and 0.1 %.
 

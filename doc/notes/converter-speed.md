@@ -103,6 +103,11 @@ CI is therefore sized from the measured rate (design review R16). conv runs its 
 
 The first CI run with these settings (commit ac1b690, clean clone, 8 cores) took 70 minutes wall and 502 core-minutes, with tm the last bench to finish, against the 45 minutes that the plan aims at. At 502 core-minutes, 8 cores cannot finish in under 63 minutes, so a CI of 45 minutes needs at least a third less CPU time per converter cycle. The CI of commit d313816, with the OTAs' cascode bias servos, two mismatch rows of 20 samples and signoff/int1.toml added, took 68 minutes wall and 487 core-minutes.
 
+With the start-up count of 32 (the note "Start-up count of the controller") the same plan made conv 2 x 167 and tm 2 x 295 cycles, about 2950 run-cycles over the three corners with the ranking, and the clean-clone CI of commit bdd2ee8 took 108 minutes wall and 773 core-minutes. Two changes then cut the CPU time and the wait before the longest runs start:
+
+- conv converts +0.5 Vref and then -0.5 Vref in one run from power-up, 37 + 130 + 130 cycles. The second start-up of 37 cycles cost more CPU time than running the two inputs side by side saved in wall time, now that the machine is full for most of CI. The input turns in the first reset cycle after the first result, 1.75 us before the second conversion samples it. The whole converter work falls to about 2840 run-cycles.
+- tm starts its 20 ranking runs at once instead of two at a time, so that its two test-mode runs, the longest chain in CI, start within minutes.
+
 ## Random stalls before the bench fix
 
 These runs used the pulse clock. Their cause and the fix are in the note "Converter transient stops at random". With the systematic stall gone, the whole converter still stopped at random with "timestep too small", always within a few nanoseconds of a phase edge: the rising edge of delayed phase 1 (which turns on the bootstrapped switches), the strobe, or a clock edge. Once the first attempt at a time point fails, no smaller step recovers, down to 2.5e-20 s. Runs at tt of benches/conv.sp (schematic, 20 ns maximum step, trapezoidal, Sparse):

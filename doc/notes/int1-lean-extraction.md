@@ -49,3 +49,12 @@ Later runs on the same machine, each pair at the same time:
 | scratch configurations naming each netlist | tt | about 10 | | 30.9 s (factor time 121 s) | 29.6 s (factor time 94 s) |
 
 At ff_hot the lean netlist costs 1.24 times the schematic. Lumping the couplings under 0.1 fF onto the plates and ota1 saves another 4 % at tt. The seconds follow the load of the machine, so only the ratios within one pair compare.
+
+The pair was run again at commit 92659a9 (`signoff sim benches/long.toml conv_timing --corner tt`, with and without `--schematic`, the later session of 2026-12-21), with two to four other ngspice runs sharing the machine:
+
+| int1 | Points a cycle | Iterations a point | Rejected points a cycle | Seconds a cycle |
+|---|---|---|---|---|
+| schematic | 738 | 3.56 | 198 | 10.3 |
+| lean extraction, repaired drawing | 768 | 3.50 | 204 | 12.0 |
+
+The repaired drawing costs 1.16 times the schematic at tt.
