@@ -314,48 +314,55 @@ def tm(header, netlist, folder, seeds=RANK_SEEDS, cycles=RANK_CYCLES, n=TM_N):
 
 
 # CONVERSIONS
-def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offset=0.0, name="conv"):
-    """A conversion of +vin (V) from power-up and the next one of -vin, and the supply current of the first."""
+def conv(header, netlist, folder, vin, n=CONV_N, cmfb_offsets=(0.0,)):
+    """A conversion of +vin (V) from power-up and the next one of -vin, and the supply current of
+    the first, once for each start value of the CMFB storage nodes (V from 0.75 V), side by side."""
     vddd = header_param(header.read_text(), "vddd")
     first = FIRST_CYCLE + n
     second = first + RESET_CYCLES + n
     stop = (second + 2) * PERIOD
 
     # One run converts both inputs, because a second start-up costs more CPU time than
-    # the second run saves in wall time. The input turns in the first reset cycle
-    # after the first result.
-    fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
-        "vin1": f"{vin:g}",
-        "vin2": f"{-vin:g}",
-        "tstep": seconds(first * PERIOD + RSTN_RISE),
-        "cmfb_offset": f"{cmfb_offset:g}",
-        "cmfb_start": f"{0.75 + cmfb_offset:g}",
-        "readout": readout(2, vddd),
-        "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
-        "tdone": seconds(first * PERIOD),
-    }
-    log = simulate(deck("conv", fields), folder, name, stop)
-    code_pos, code_neg = read_codes(log, [(first, 0), (second, 0)], vddd, n, folder / f"{name}.log")
-    values = read_values(log, ["ivdd", "v1swing", "v2swing"])
-    drawn = -values["ivdd"]
-    if drawn <= 0:
-        raise SimulationError(f"VDD delivers no current in {folder / (name + '.log')} ({drawn * 1e6:.3g} uA)")
+    # a second run saves in wall time. The input turns in the first reset cycle after
+    # the first result.
+    runs = []
+    for index, offset in enumerate(cmfb_offsets):
+        fields = common_fields(header, netlist, stop, READOUT_NODES) | osr_fields(n) | {
+            "vin1": f"{vin:g}",
+            "vin2": f"{-vin:g}",
+            "tstep": seconds(first * PERIOD + RSTN_RISE),
+            "cmfb_offset": f"{offset:g}",
+            "cmfb_start": f"{0.75 + offset:g}",
+            "readout": readout(2, vddd),
+            "tstart": seconds((FIRST_CYCLE - RESET_CYCLES) * PERIOD),
+            "tdone": seconds(first * PERIOD),
+        }
+        runs.append((deck("conv", fields), "conv" if index == 0 else f"conv_cmfb{index}", stop))
+    logs = simulate_all(runs, folder, parallel=len(runs))
 
-    figures = conv_figures(code_pos, code_neg, vin, -vin, n)
-    figures |= {
-        "code_pos": code_pos,
-        "code_neg": code_neg,
-        "iavg_ua": drawn * 1e6,
-        "v1_swing_vref": values["v1swing"] / VREF,
-        "v2_swing_vref": values["v2swing"] / VREF,
-    }
-    return figures
+    results = []
+    for _, name, _ in runs:
+        log = folder / f"{name}.log"
+        code_pos, code_neg = read_codes(logs[name], [(first, 0), (second, 0)], vddd, n, log)
+        values = read_values(logs[name], ["ivdd", "v1swing", "v2swing"])
+        drawn = -values["ivdd"]
+        if drawn <= 0:
+            raise SimulationError(f"VDD delivers no current in {log} ({drawn * 1e6:.3g} uA)")
+        figures = conv_figures(code_pos, code_neg, vin, -vin, n)
+        figures |= {
+            "code_pos": code_pos,
+            "code_neg": code_neg,
+            "iavg_ua": drawn * 1e6,
+            "v1_swing_vref": values["v1swing"] / VREF,
+            "v2_swing_vref": values["v2swing"] / VREF,
+        }
+        results.append(figures)
+    return results
 
 
 def cmfb_start(header, netlist, folder, vin, cmfb_offset, n=CONV_N):
-    """conv, then conv again with both CMFB storage nodes started cmfb_offset (V) away."""
-    plain = conv(header, netlist, folder, vin, n)
-    moved = conv(header, netlist, folder, vin, n, cmfb_offset, "conv_cmfb")
+    """conv, and beside it conv with both CMFB storage nodes started cmfb_offset (V) away."""
+    plain, moved = conv(header, netlist, folder, vin, n, (0.0, cmfb_offset))
     shift_pos = moved["code_pos"] - plain["code_pos"]
     shift_neg = moved["code_neg"] - plain["code_neg"]
     return plain | {
@@ -493,7 +500,7 @@ def main(argv=None):
             solver = SOLVER if args.reltol is None else SOLVER | {"reltol": f"{args.reltol:g}"}
             figures = timing(header, netlist, folder, INPUTS["conv"] * VREF, solver)
         elif args.cmfb_offset is None:
-            figures = conv(header, netlist, folder, INPUTS[args.bench] * VREF)
+            (figures,) = conv(header, netlist, folder, INPUTS[args.bench] * VREF)
         else:
             figures = cmfb_start(header, netlist, folder, INPUTS[args.bench] * VREF, args.cmfb_offset)
     except (CodeError, SimulationError, OSError) as error:

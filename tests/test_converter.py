@@ -291,7 +291,7 @@ def test_rank_deck_times(run_folder, monkeypatch):
 
 def test_conv_known_answer(run_folder, monkeypatch):
     patch_simulate(monkeypatch, fake_simulate([6098, 2028]))
-    figures = converter.conv(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75)
+    (figures,) = converter.conv(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75)
     assert figures["code_pos"] == 6098 and figures["code_neg"] == 2028
     assert figures["code_error_lsb"] == pytest.approx(4 * 0.252, abs=0.01)
     assert figures["iavg_ua"] == pytest.approx(210)
@@ -313,14 +313,14 @@ def test_conv_without_supply_current_fails(run_folder, monkeypatch):
 
 def test_cmfb_start_shift(run_folder, monkeypatch):
     def simulate(text, folder, name, stop):
-        codes = [6097, 2030] if name.startswith("conv_cmfb") else [6098, 2028]
+        codes = [6097, 2030] if name == "conv_cmfb1" else [6098, 2028]
         return fake_simulate(codes)(text, folder, name, stop)
 
     patch_simulate(monkeypatch, simulate)
     figures = converter.cmfb_start(run_folder / "header.spice", run_folder / "cells.spice", run_folder, 0.75, 0.3)
     assert figures["cmfb_shift_pos_counts"] == -1 and figures["cmfb_shift_neg_counts"] == 2
     assert figures["cmfb_shift_counts"] == 2
-    assert "cmfb_offset=0.3" in (run_folder / "conv_cmfb.sp").read_text()
+    assert "cmfb_offset=0.3" in (run_folder / "conv_cmfb1.sp").read_text()
     assert "cmfb_offset=0\n" in (run_folder / "conv.sp").read_text()
 
 

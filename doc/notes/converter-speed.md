@@ -99,7 +99,7 @@ None of them saves more than 6 %, so the time points set the cost. In the same d
 
 Closing the gap needs the looser truncation-error control (trtol 3 to 7 or chgtol 1e-13), which fails only because ngspice retries a failed step from the last Newton iterate. With the kit's compiled PSP103, which has no voltage limiting, that iterate can hold NaN, and no shorter step recovers (the note "Converter transient stops at random"). The transient loop in ngspice's source (dctran.c in a public copy of the repository, read for this note) cuts the step by 8 after a Newton failure and starts the next attempt from the failed iterate, which matches what the instrumented runs of that note saw in the installed ngspice-45.
 
-CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at the 13.4 s of a crowded machine), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes are 100 and 160, a little over twice the measured time for conv and twice for tm.
+CI is therefore sized from the measured rate (design review R16). conv runs its two inputs side by side and tm its two test modes side by side, each from power-up, all at reltol 1e-3 and trtol 1: conv is 64 + 130 cycles (about 43 minutes at the 13.4 s of a crowded machine), tm 20 ranking runs of 2.5 cycles and then 64 + 258 cycles (about 80 minutes). Their minutes were 100 and 160, a little over twice the measured time for conv and twice for tm; conv has 160 since it converts both inputs in one run.
 
 The first CI run with these settings (commit ac1b690, clean clone, 8 cores) took 70 minutes wall and 502 core-minutes, with tm the last bench to finish, against the 45 minutes that the plan aims at. At 502 core-minutes, 8 cores cannot finish in under 63 minutes, so a CI of 45 minutes needs at least a third less CPU time per converter cycle. The CI of commit d313816, with the OTAs' cascode bias servos, two mismatch rows of 20 samples and signoff/int1.toml added, took 68 minutes wall and 487 core-minutes.
 
