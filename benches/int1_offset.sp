@@ -72,9 +72,7 @@ xquant vdd 0 tap tbp tan tbn v1p v1n v2p v2n vcm p1d p1db p2 p2b stb yq yqb quan
 * The CMFB control nodes connect only to capacitors and gates, so the operating point
 * holds them at these values and releases them when the transient starts. The
 * comparator strobes at t = 0, so its latch gets a defined side.
-* int1's node is xota_cmc in its extraction and xota.cmc in the schematic (--schematic); ngspice skips the absent
-* one, which must stand alone on its line to parse
-.ic v(xint1.xota_cmc)=0.75
+* signoff writes the schematic name of int1's node as its name in the extraction
 .ic v(xint1.xota.cmc)=0.75
 .ic v(xint2.xota.cmc)=0.75
 .ic v(xquant.op)=0 v(xquant.on)={vdd} v(yq)=0 v(yqb)={vdd}
