@@ -8,4 +8,4 @@ The block decks now give each of the two names on its own `.ic` line, which ngsp
 
 ## The skipped line voids a run
 
-signoff voids a run in which ngspice warns of an initial condition on an absent node, so with the two lines every int1 bench run with `--schematic` gave no figure (chop_drive at tt, 2026-12-21: "IC on non-existent node - xint1.xota_cmc, ignored"). signoff writes a probed name in the schematic's form as its name in the extraction, and it does so on `.ic` lines too: in the extracted run of the same bench both lines read `xint1.xota_cmc`. The block decks of int1 therefore give the node once, by its schematic name `xint1.xota.cmc`, which holds for both netlists.
+signoff voids a run in which ngspice warns of an initial condition on an absent node, so with the two lines a run with `--schematic` gave no figure (chop_drive at tt, 2026-12-21: "IC on non-existent node - xint1.xota_cmc, ignored"), and the other block decks of int1 held the same two lines. signoff writes a probed name in the schematic's form as its name in the extraction, and it does so on `.ic` lines too: in the extracted run of the same bench both lines read `xint1.xota_cmc`. The block decks of int1 therefore give the node once, by its schematic name `xint1.xota.cmc`, which holds for both netlists.
