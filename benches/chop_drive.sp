@@ -3,11 +3,9 @@ Chopper drive of int1 at both turns of the chop sign, from the phase-1 latch
 * PMOS gate is below the PMOS one. The thresholds are taken at the ends of the span that
 * the choppers pass (0.75 V for the NMOS, 2.25 V for the PMOS), where each switch turns
 * on earliest. break_ns is the time from the moment the old path stops conducting to the
-* moment the new one starts, and overlap_ns the time both conduct, at the worse turn of
-* the worse chopper.
-* The latch lines CHOP and CHOPB drive the S and SB pins of both choppers, and each
-* chopper makes the four gate lines of its paths (STRAIGHT_N, STRAIGHT_P, CROSSED_N,
-* CROSSED_P) from them.
+* moment the new one starts, and overlap_ns the time both conduct, at the worse turn.
+* The latch lines drive the choppers directly: CHOPB is the NMOS gate of the straight
+* path and the PMOS gate of the crossed one, CHOP the other two.
 
 
 * SUPPLIES AND REFERENCE
@@ -76,8 +74,6 @@ xtp tpd tpg tps vdd sg13_hv_pmos w=4u l=0.45u
 .control
 option num_threads=1
 save v(chop) v(chopb) v(tng) v(tpg) i(vtnd) i(vtpd)
-+ v(xint1.xchin.straight_n) v(xint1.xchin.straight_p) v(xint1.xchin.crossed_n) v(xint1.xchin.crossed_p)
-+ v(xint1.xchout.straight_n) v(xint1.xchout.straight_p) v(xint1.xchout.crossed_n) v(xint1.xchout.crossed_p)
 
 * a failed operating point must stop the run, never fall back to a transient one
 optran 1 1 1 0 1u 0
@@ -103,77 +99,56 @@ meas tran vthp find v(tpg) when idp=1e-7 rise=1
 set thn = "$&vthn"
 set thp = "$&vthp"
 
-* GATE LINES OF EACH CHOPPER
-let xchin_sn = v(xint1.xchin.straight_n)
-let xchin_sp = v(xint1.xchin.straight_p)
-let xchin_cn = v(xint1.xchin.crossed_n)
-let xchin_cp = v(xint1.xchin.crossed_p)
-let xchout_sn = v(xint1.xchout.straight_n)
-let xchout_sp = v(xint1.xchout.straight_p)
-let xchout_cn = v(xint1.xchout.crossed_n)
-let xchout_cp = v(xint1.xchout.crossed_p)
+* TURN TO CROSSED IN CYCLE 2
+meas tran s_off_n when v(chopb)=$thn fall=1 td=2u
+meas tran s_off_p when v(chop)=$thp rise=1 td=2u
+meas tran c_on_n when v(chop)=$thn rise=1 td=2u
+meas tran c_on_p when v(chopb)=$thp fall=1 td=2u
+let s_off = s_off_n
+if s_off_p > s_off
+  let s_off = s_off_p
+end
+let c_on = c_on_n
+if c_on_p < c_on
+  let c_on = c_on_p
+end
+let break_rise = c_on - s_off
 
-let break_ns = 1e9
-foreach chopper xchin xchout
-  let sn = {$chopper}_sn
-  let sp = {$chopper}_sp
-  let cn = {$chopper}_cn
-  let cp = {$chopper}_cp
-
-* turn to crossed in cycle 2
-  meas tran s_off_n when sn=$thn fall=1 td=2u
-  meas tran s_off_p when sp=$thp rise=1 td=2u
-  meas tran c_on_n when cn=$thn rise=1 td=2u
-  meas tran c_on_p when cp=$thp fall=1 td=2u
-  let s_off = s_off_n
-  if s_off_p > s_off
-    let s_off = s_off_p
-  end
-  let c_on = c_on_n
-  if c_on_p < c_on
-    let c_on = c_on_p
-  end
-  let break_rise = c_on - s_off
-
-* turn to straight in cycle 4
-  meas tran c_off_n when cn=$thn fall=1 td=4u
-  meas tran c_off_p when cp=$thp rise=1 td=4u
-  meas tran s_on_n when sn=$thn rise=1 td=4u
-  meas tran s_on_p when sp=$thp fall=1 td=4u
-  let c_off = c_off_n
-  if c_off_p > c_off
-    let c_off = c_off_p
-  end
-  let s_on = s_on_n
-  if s_on_p < s_on
-    let s_on = s_on_p
-  end
-  let break_fall = s_on - c_off
+* TURN TO STRAIGHT IN CYCLE 4
+meas tran c_off_n when v(chop)=$thn fall=1 td=4u
+meas tran c_off_p when v(chopb)=$thp rise=1 td=4u
+meas tran s_on_n when v(chopb)=$thn rise=1 td=4u
+meas tran s_on_p when v(chop)=$thp fall=1 td=4u
+let c_off = c_off_n
+if c_off_p > c_off
+  let c_off = c_off_p
+end
+let s_on = s_on_n
+if s_on_p < s_on
+  let s_on = s_on_p
+end
+let break_fall = s_on - c_off
 
 * a turn must finish within phase 1
-  if c_on_n - 2e-6 > 400e-9 or c_on_p - 2e-6 > 400e-9 or s_on_n - 4e-6 > 400e-9 or s_on_p - 4e-6 > 400e-9
-    echo "error: a turn did not finish in phase 1"
-    quit 1
-  end
-
-  let break_rise_ns = break_rise * 1e9
-  let break_fall_ns = break_fall * 1e9
-  echo "{$chopper}_break_to_crossed_ns = $&break_rise_ns"
-  echo "{$chopper}_break_to_straight_ns = $&break_fall_ns"
-  if break_rise_ns < break_ns
-    let break_ns = break_rise_ns
-  end
-  if break_fall_ns < break_ns
-    let break_ns = break_fall_ns
-  end
+if c_on_n - 2e-6 > 400e-9 or c_on_p - 2e-6 > 400e-9 or s_on_n - 4e-6 > 400e-9 or s_on_p - 4e-6 > 400e-9
+  echo "error: a turn did not finish in phase 1"
+  quit 1
 end
 
+let break_ns = break_rise * 1e9
+if break_fall < break_rise
+  let break_ns = break_fall * 1e9
+end
 let overlap_ns = 0
 if break_ns < 0
   let overlap_ns = -break_ns
 end
+let break_rise_ns = break_rise * 1e9
+let break_fall_ns = break_fall * 1e9
 echo "threshold_n_v = $thn"
 echo "threshold_p_v = $thp"
+echo "break_to_crossed_ns = $&break_rise_ns"
+echo "break_to_straight_ns = $&break_fall_ns"
 echo "break_ns = $&break_ns"
 echo "overlap_ns = $&overlap_ns"
 .endc

@@ -112,11 +112,12 @@ N 480 0 500 0 {lab=Q}
 N 500 -80 760 -80 {lab=Q}
 T {long and narrow, so it loses to the write path at
 the worst point. As a chop latch each output drives
-one skewed inverter in each chopper of its
-integrator, about 21 fF by the model's oxide plus
-the route in int1, where lvl checks 30 fF. The
-choppers turn each path off from the falling line,
-which leads this slow rise.} 90 -380 0 0 0.2 0.2 {}
+the switch gates of both choppers of its integrator,
+four 4 um PMOS and four 2 um NMOS, about 63 fF by
+the model's oxide and about 90 fF drawn with the
+route in int1, while lvl checks only 30 fF. Its slow
+rise makes the chopper paths overlap at a turn (the
+note on the chopper overlap).} 90 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 0 0 0 {name=M8 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 760 30 760 400 {lab=VSS}
 N 760 0 780 0 {lab=VSS}
