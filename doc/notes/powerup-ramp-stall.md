@@ -1,0 +1,13 @@
+# Power-up run stops in the supply ramp
+
+The power-up run (`signoff sim benches/long.toml startup --corner ss_cold --schematic`) stops with "timestep too small" in the 1 us supply ramp of the present design, at 0.791 us, with a step of 2.5e-20 s. The run of 2026-12-21 on the tree of commit 7d628e3 with the chopper of commit 92659a9, which is the design as it stands, stopped there. So did the same run with the skewed-inverter chopper drive, at 0.784 us (the note "Chopper drive overlaps at a turn"), and the delay stage of commit 9573ba5 before it. The run at commit 7c518d0 had gone through all 79 cycles at ss_cold and ff_hot, and we have not searched for the change since then that brings out the stop.
+
+## What happens in the ramp
+
+A 1.5 us copy of the deck with the skewed-inverter drive stops at the same point. With reltol 1e-4 it stops at 0.788 us, with vrefp named as the trouble node. With a 2 ns maximum step it runs through.
+
+In the copy with the 2 ns step, no node switches between 0.775 and 0.80 us. The core supply is at 0.85 V there. The chop latches (CH1, CH2) and the select latch SR power up opposite to the controller's reset state, and phase 1 writes them slowly from the core supply, so their outputs fall by about 15 mV in each 2 ns step. lvlup's inner node XB falls by up to 40 mV a step in the same way. A 20 ns step therefore spans no edge, and the stop is the Newton failure of the note "Converter transient stops at random", which ngspice cannot recover from once PSP103 has returned NaN.
+
+## Fix
+
+None yet. The stop comes before the start-up count matters, so the rows startup_settling and the release cycle cannot be measured at ss_cold until the ramp runs through at the converter settings.

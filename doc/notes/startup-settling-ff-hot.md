@@ -1,0 +1,12 @@
+# Power-up settling at ff_hot is longer than the count allows
+
+The power-up run at ff_hot (`signoff sim benches/long.toml startup --corner ff_hot --schematic`, 2026-12-21, the tree of commit 7d628e3 with the chopper of commit 92659a9, which is the design as it stands) ran through all 79 cycles, but settled more slowly than at commit 7c518d0:
+
+| Figure | 7c518d0 | 2026-12-21 |
+|---|---|---|
+| ota1 settling | 6 cycles | 19 cycles |
+| ota2 settling | 7 cycles | 17 cycles |
+| ota1 final common mode | 1.4993 V | 1.4994 V |
+| ota2 final common mode | 1.5451 V | 1.5451 V |
+
+The row startup_settling (16 cycles, half the start-up count of 32) is missed, and the count that the bench derives from the worst settling is 64. The final common modes are those of the earlier run, so the end state has not moved, only the way to it. We have not looked for the cause or for the change since 7c518d0 that brought it, and the run at ss_cold stops in the supply ramp (the note "Power-up run stops in the supply ramp"), so it gives no settling to compare.
