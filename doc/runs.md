@@ -73,10 +73,14 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | startup at ss_cold and ff_hot, side by side | 2026-12-21 | 80434b0 (start-up count 64) | both ran through 111 cycles in 1684 s and 1682 s (15.2 s a cycle); settling 9 cycles (ota1) and 7 (ota2) at ss_cold, 6 and 7 at ff_hot; final common modes 1.5047 and 1.5287 V at ss_cold, 1.4993 and 1.5451 V at ff_hot; the integrators released in cycle 69 after RSTN rose at both corners |
 | startup at ss_cold | 2026-12-21 | 9573ba5 (count 32, with a chopper drive stage since taken out) | stopped with "timestep too small" at 0.784 us, in the supply ramp (the note "Chopper drive overlaps at a turn") |
 | startup at ss_cold and ff_hot, side by side | 2026-12-21 | 7c518d0 (count 32) | both ran through 79 cycles in 1299 s and 1206 s (16.4 and 15.3 s a cycle); settling and final common modes as in the first row; RSTI fell at 78.002 us and the latched reset in phase 1 of the same cycle, cycle 37 after RSTN rose, at both corners; DRDY stayed low |
+| startup at ss_cold | 2026-12-21 | 7d628e3 (skewed-inverter chopper drive, since taken out) | stopped with "timestep too small" at 0.784 us, in the supply ramp (the note "Chopper drive overlaps at a turn") |
+| startup at ff_hot | 2026-12-21 | 7d628e3 (skewed-inverter chopper drive, since taken out) | stopped with "timestep too small" at 16.502 us, in the hold |
+| startup at ss_cold | 2026-12-21 | 7d628e3 with the chopper of 92659a9 | stopped with "timestep too small" at 0.791 us, in the supply ramp (the note "Power-up run stops in the supply ramp") |
+| startup at ff_hot | 2026-12-21 | 7d628e3 with the chopper of 92659a9 | ran through 79 cycles in about 1020 s; settling 19 cycles (ota1) and 17 (ota2), which misses the row startup_settling (the note "Power-up settling at ff_hot is longer than the count allows"); final common modes 1.4994 and 1.5451 V; RSTI fell at 78.002 us and the latched reset at 78.021 us; DRDY stayed low |
 
 ## Step size and speed
 
-The levers, each measured alone, and the step check are in the note "Converter simulation speed and the step check". The clock generator that removed the systematic stall and its conv_step runs are in the note "Clock generator delay stalls the converter transient".
+The levers, each measured alone, and the step check are in the note "Converter simulation speed and the step check". conv_timing at ss_cold (`signoff sim benches/long.toml conv_timing --corner ss_cold --schematic`, 2026-12-21, commit 7d628e3 with the skewed-inverter chopper drive since taken out) found the operating point and ran 20 cycles at 15.2 s, 728 time points and 3.57 iterations a point a cycle. The clock generator that removed the systematic stall and its conv_step runs are in the note "Clock generator delay stalls the converter transient".
 
 ## Earlier runs (first clock generator)
 
