@@ -12,8 +12,8 @@ C {iopin.sym} -1100 -180 0 0 {name=p5 lab=YA}
 C {iopin.sym} -1100 -150 0 0 {name=p6 lab=YB}
 C {ipin.sym} -1100 -120 0 0 {name=p7 lab=S}
 C {ipin.sym} -1100 -90 0 0 {name=p8 lab=SB}
-T {Four transmission gates. S high passes A to YA and B to YB,
-SB high crosses them. The YA half on the left mirrors the YB half.} -900 -560 0 0 0.25 0.25 {}
+T {Four transmission gates. SB high passes A to YA and B to YB,
+S high crosses them. The YA half on the left mirrors the YB half.} -900 -560 0 0 0.25 0.25 {}
 N -900 0 -820 0 {lab=A}
 C {lab_pin.sym} -900 0 0 0 {name=l1 lab=A}
 N -820 -320 -820 0 {lab=A}
