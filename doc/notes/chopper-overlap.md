@@ -25,7 +25,7 @@ The schematic figures are from `signoff sim signoff/clista.toml chop_drive` on a
 The first two gave each chopper path its own gate pair (chopper pins STRAIGHT, STRAIGHTB, CROSSED and CROSSEDB), made in int1 and int2 from CHOP and CHOPB by hvnand2 and hvinv cells, with an estimated 30 fF of wire on each new line in int1. None of the three is in the design now.
 
 - Interlock: each NAND of a select line turned its path on only after the other path's NMOS gate had fallen through an inverter. It broke before making by 0.31 ns at tt and 0.30 ns at ff_hot, but the operating point of the conv deck at ss_cold found no solution (gmin and source stepping failed), nor did that of chop_drive.
-- Delay: each path's NAND took its select line and the same line two inverters later, so a path turned off one gate delay after its line fell and on two inverter delays after its line rose (commit 9573ba5). It broke before making by 0.43 ns at tt, 0.47 ns at ss_cold and 0.43 ns at ff_hot, with no overlap. The operating point of the conv deck at ss_cold was found. The power-up run (bench startup at ss_cold), however, stopped with "timestep too small" at 0.784 us, in the supply ramp. A 1.5 us copy of that deck stopped at the same time, and the same copy with the present chopper and int1 ran through. With a 10 ns maximum step, or at reltol 1e-4, the copy with the stage ran through as well, so this is a Newton stall of the kind in the note "Converter transient stops at random", which the stage brings out at the converter decks' settings (20 ns, reltol 1e-3).
+- Delay: each path's NAND took its select line and the same line two inverters later, so a path turned off one gate delay after its line fell and on two inverter delays after its line rose (commit 9573ba5). It broke before making by 0.43 ns at tt, 0.47 ns at ss_cold and 0.43 ns at ff_hot, with no overlap. The operating point of the conv deck at ss_cold was found. The power-up run (bench startup at ss_cold), however, stopped with "timestep too small" at 0.784 us, in the supply ramp. A 1.5 us copy of that deck stopped at the same time, and the same copy with the chopper and int1 of that time ran through. With a 10 ns maximum step, or at reltol 1e-4, the copy with the stage ran through as well, so this is a Newton stall of the kind in the note "Converter transient stops at random", which the stage brings out at the converter decks' settings (20 ns, reltol 1e-3).
 - Skewed inverters (commit 7d628e3, described below): it broke before making by 1.30 to 1.36 ns at every corner, and the conv deck at ss_cold found its operating point, but the power-up run stopped at ff_hot, where it runs through with the present chopper. It stopped at ss_cold too, where the present chopper stops as well. The stage was taken out again.
 
 ## Skewed inverters
