@@ -66,9 +66,7 @@ xtp tpd tpg tps vdd sg13_hv_pmos w=4u l=0.45u
 * the non-overlap loop of clkgen needs its state at t = 0, when CK is low
 .nodeset v(p1d)=0 v(p2d)={vdd}
 .nodeset v(xbias.nb)=0.75 v(xbias.pb)=2.4
-* int1's node is xota_cmc in its extraction and xota.cmc in the schematic (--schematic); ngspice skips the absent
-* one, which must stand alone on its line to parse
-.ic v(xint1.xota_cmc)=0.75
+* signoff writes the schematic name of int1's node as its name in the extraction
 .ic v(xint1.xota.cmc)=0.75
 .ic v(chop)=0 v(chopb)={vdd}
 .option rshunt=1e13
