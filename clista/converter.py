@@ -178,7 +178,7 @@ def osr_fields(n):
 
 # RUNS
 # A failed measure leaves its name unprinted, and read_values names it.
-FATAL = re.compile(r"(?im)^(?:.*(?:timestep too small|simulation\(s\) aborted|transient op finished).*|\s*error\b(?!: measure).*)$")
+FATAL = re.compile(r"(?im)^(?:.*(?:timestep too small|simulation\(s\) aborted|transient op finished|failed to load simulation binary).*|\s*error\b(?!: measure).*)$")
 
 
 def check_run(text, returncode, stop, log):

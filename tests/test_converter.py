@@ -170,6 +170,7 @@ def test_check_run_passes_a_whole_run():
     ("error: operating point failed\n", 1, "operating point"),
     ("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06\n" + GOOD, 0, "Timestep too small"),
     ("tran simulation(s) aborted\n" + GOOD, 0, "aborted"),
+    ("d_cosim failed to load simulation binary\n" + GOOD, 0, "failed to load"),
     ("Error: no such vector drdy\n" + GOOD, 0, "no such vector"),
     (GOOD.replace("3.3000000000e-04", "1.5400000000e-06"), 0, "stopped at 1.54 us"),
     (GOOD.replace("tran_end", "time_end"), 0, "no transient"),
