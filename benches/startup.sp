@@ -31,6 +31,12 @@ rin vin vinn 1k
 
 .include $ROOT/benches/converter_core.inc
 
+* STEP GUARD
+* A corner every 2 ns until just after the ramp keeps the step short while the core
+* supply writes the latches, where a 20 ns step ends in a Newton failure at ss_cold.
+vguard guard 0 pwl(@guard)
+rguard guard 0 1meg
+
 .param tramp=@ramp trelease=@trelease tstep=1
 .param tm1a=0 tm0a=0 tm1b=0 tm0b=0 osr1=0 osr0=0
 .option rshunt=1e13

@@ -56,6 +56,8 @@ HOLD_CYCLES = 40
 SETTLE_BAND = 10e-3
 SETTLED_BAND = 1e-3             # over the last SETTLED_CYCLES held cycles
 SETTLED_CYCLES = 10
+GUARD_STEP = 2e-9                # longest step through the supply ramp
+GUARD_AFTER_RAMP = 100e-9
 
 KIT_SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 READOUT_NODES = ["v(drdy)", *(f"v(dout{bit})" for bit in range(DOUT_BITS)), *(f"v(dmode{bit})" for bit in range(4))]
@@ -375,6 +377,14 @@ def cmfb_start(header, netlist, folder, vin, cmfb_offset, n=CONV_N):
 
 
 # POWER-UP
+def step_guard(until, step):
+    """PWL corners every step up to until, alternating 0 and 1 mV, each a breakpoint."""
+    count = round(until / step)
+    if count < 1 or abs(count * step - until) > step * 1e-6:
+        raise CodeError(f"the guard lasts a whole number of {step * 1e9:g} ns steps, not {until * 1e6:g} us")
+    return " ".join(f"{seconds(index * step)} {index % 2}m" for index in range(count + 1))
+
+
 def startup(header, netlist, folder, hold=HOLD_CYCLES):
     """Cycles after a supply ramp until each OTA's output common mode is within SETTLE_BAND of its final value."""
     if isinstance(hold, bool) or not isinstance(hold, int) or hold <= SETTLED_CYCLES:
@@ -394,6 +404,7 @@ def startup(header, netlist, folder, hold=HOLD_CYCLES):
     fields = common_fields(header, netlist, stop) | {
         "hold": hold,
         "ramp": seconds(RAMP_CYCLES * PERIOD),
+        "guard": step_guard(RAMP_CYCLES * PERIOD + GUARD_AFTER_RAMP, GUARD_STEP),
         "trelease": seconds(rise_cycle * PERIOD + RSTN_RISE),
         "samples": "\n".join(samples),
         "vdd_half": f"{vdd / 2:g}",

@@ -464,6 +464,15 @@ def test_startup_deck(run_folder, monkeypatch):
     assert "when v(xdut.rst)=1.65 fall=1" in text and "when v(rsti)=0.6 fall=1" in text
     assert not re.search(r"(?im)^\.(ic|nodeset)\b", text)
     assert "vdd vdd 0 pwl(0 0 {tramp} {vdd})" in text
+    assert "vguard guard 0 pwl(0u 0m 0.002u 1m 0.004u 0m " in text and " 1.1u 0m)" in text
+
+
+def test_step_guard():
+    assert converter.step_guard(8e-9, 2e-9) == "0u 0m 0.002u 1m 0.004u 0m 0.006u 1m 0.008u 0m"
+    assert len(converter.step_guard(1.1e-6, 2e-9).split()) == 2 * 551
+    for until in (0.0, 7e-9):
+        with pytest.raises(CodeError):
+            converter.step_guard(until, 2e-9)
 
 
 @pytest.mark.parametrize("kwargs, message", [

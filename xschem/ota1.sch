@@ -562,18 +562,19 @@ XR = VDD - VCM/4} 1860 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1720 -120 0 0 {name=R7 w=0.5u l=127u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1720 -90 1720 200 {lab=VSS}
 T {matches R5} 1740 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -480 2 0 {name=C9 model=cap_cmim w=100u l=52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -480 2 0 {name=C9 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 N 2100 -700 2100 -510 {lab=VDD}
 N 1800 -420 2100 -420 {lab=BPC}
 N 2100 -450 2100 -420 {lab=BPC}
-T {7.8 pF bypass, so a 1.1 V
-output step through 7 fF
+T {1 pF bypass, so a 1.1 V
+output step through 0.9 fF
 more coupling from one
-output moves BPC by
-under 1 mV} 2120 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 -420 0 0 {name=C10 model=cap_cmim w=100u l=52u m=1 spiceprefix=X}
+output moves BPC by under
+1 mV; larger slows the
+servo at power-up} 2120 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1340 -420 0 0 {name=C10 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 N 1340 -450 1520 -450 {lab=BNC}
 C {lab_pin.sym} 1340 -390 0 1 {name=l97 lab=VSS}
-T {7.8 pF bypass of BNC
+T {1 pF bypass of BNC
 to VSS, the same kick
 bound as C9} 1240 -520 0 0 0.2 0.2 {}
