@@ -200,9 +200,10 @@ test that covers it now.
        to OOP against 2.6 fF to OON, BNC 36.7 fF against 6.4 fF), both servo nets of
        about 0.4 Mohm without decoupling.
      - major
-     - OOP and OON pass the bias nets symmetrically, and BPC and BNC each have a 7.8 pF
-       MIM bypass. The slow part of the extracted step came from elsewhere: ota1's BN
-       ran beside its CMC node (81 fF), and is now guarded like the outputs.
+     - OOP and OON pass the bias nets symmetrically, and BPC and BNC each have a 1 pF
+       MIM bypass (7.8 pF at first, which slowed the servos at power-up). The slow part
+       of the extracted step came from elsewhere: ota1's BN ran beside its CMC node
+       (81 fF), and is now guarded like the outputs.
      - Rows ``bias_output_coupling`` and ``folding_output_coupling`` of
        ``signoff/int1.toml``; ``int1_step`` and ``int1_loop`` on the extracted int1 at
        every corner; the notes on the coupling repair and on the step error.
@@ -232,7 +233,10 @@ test that covers it now.
        run in CI, while the output common modes settle in about 8 cycles.
      - major (CI cost)
      - Power-up runs from a 1 us supply ramp gave 9 cycles at worst (ota1, ss_cold), so
-       the count is 32, the next power of two above twice that.
+       the count is 32, the next power of two above twice that. The 7.8 pF bypass of
+       R19 later made it 19 cycles at ff_hot, and the 1 pF bypass brought it back to 8.
+       The bench steps at most 2 ns through the ramp, where a 20 ns step stopped at
+       ss_cold.
      - ``make startup`` (``benches/long.toml``, row ``startup_settling``, recorded in
        ``doc/runs.md``) and the start-up cases of the controller's quick bench.
    * - R23

@@ -16,7 +16,7 @@ The block is now drawn mirrored about the axis of the capacitor array, with the 
 - In the mirrored rows and between capacitor rows, the two nets of a pair share one track, one on each side of the axis, and rise at mirror images of each other. A net common to both sides (a clock, a supply, VCM, CMC, BPC, BNC) gets a second riser, the mirror image of its first, which lands only in the mirrored rows and the array. Whatever the one crosses on one side, the other crosses on the other.
 - The input chopper joins each of OIP and OIN to both sides. In the mirrored rows the part of each right of the axis is wired as a net of its own, and the crossing is made in the channel below the summing-node rows.
 - The tracks of OOP, OON, XP, XN, BPC, BNC, CMC and BN of ota1 keep two free tracks on either side, like those of the summing nodes, and their risers three free slots.
-- ota1 gets a 7.8 pF MIM bypass from BPC to VDD (C9) and from BNC to VSS (C10), placed beyond the array.
+- ota1 gets a MIM bypass from BPC to VDD (C9) and from BNC to VSS (C10), placed beyond the array: 7.8 pF at first, 1 pF since the power-up runs (below).
 
 Only the switch drives, the output chopper and the two reference switches of test mode TM = 10 (xmrapp, xmrann, which are a PMOS on one side and an NMOS on the other) remain in rows drawn in netlist order.
 
@@ -25,6 +25,8 @@ The drawing is DRC clean and LVS matched (203 devices), and the planted fault (a
 ## Bypass size
 
 BPC and BNC are diode nodes of about 0.4 Mohm. A 1.1 V output step through a coupling difference dC moves them by dC x 1.1 V / C9. With 7.8 pF the kick stays under 1 mV for any difference up to 7 fF, which covers the whole 6.7 fF that one output couples to BNC in the new drawing, so the bypass holds even if that matching were lost. The other servo nets need none. In the new drawing the outputs couple to GA, FR, FS and XR not at all and to VR 0.1 fF from OOP only, which moves VR, with the 1 pF of C8, by 0.1 mV. The resistor nodes FR, FS and XR carry 6 to 37 fF, so they recover from a kick within about 15 ns.
+
+The 7.8 pF bypass slowed the servos at power-up: with the time constant of 7.8 pF and 0.4 Mohm, about 3 us, the output common modes took 19 cycles (ota1) and 17 (ota2) to settle at ff_hot, against 6 and 7 without it (the note "Power-up settling at ff_hot is longer than the count allows"). Since the mirrored drawing matches the outputs' coupling to within 0.008 fF, C9 and C10 are now 1 pF (26 x 26 um). The kick stays under 1 mV for a coupling difference up to 0.9 fF, the limit of the row bias_output_coupling, and is 0.009 mV at the drawn difference.
 
 The bypass is outside the servo loop (VR, MA1 and MA2, GA, MA5), so it does not move that loop's margin. `signoff sim signoff/clista.toml ota1_loop` on the schematic with C9 and C10 (2026-12-21) met every row:
 
@@ -37,6 +39,8 @@ The bypass is outside the servo loop (VR, MA1 and MA2, GA, MA5), so it does not 
 | ota1_gain (dB) | 93.93 | 93.93 | 93.92 | 92.72 |
 | ota1_swing_gain (dB) | 86.48 | 86.48 | 86.46 | 83.57 |
 | ota1_slew (uA) | 17.69 | 17.68 | 13.33 | 23.13 |
+
+With 1 pF (`signoff sim signoff/clista.toml ota1_loop --corner tt,ss_cold,ff_hot`, schematic, commit 7bc8665) every figure is within 0.2 of these: ota1_pm 94.71 deg and ota1_cm_pm 86.86 deg at ff_hot, ota1_gain 92.72 dB, ota1_slew 13.33 uA at ss_cold. `signoff run signoff/int1.toml` on the redrawn int1 (693 um by 427 um) passed: DRC clean, LVS matched, bias-output difference 0.008 fF, int1_loop 91.1 deg at ff_hot.
 
 ## Coupling figures
 
