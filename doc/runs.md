@@ -64,6 +64,12 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | conv at tt | 2026-12-21 | 27403b1 | ran through in 70 minutes (199 cycles, 21 s a cycle): codes 6097 and 2033 against the ideal 6096 and 2032, so both inputs read one count high, an offset of about 0.25 LSB (code error 0.252 LSB); 143.7 uA from VDD; v1 swings 1.31 Vref, v2 0.66 Vref |
 | tm at tt | 2026-12-21 | 27403b1 | ran through in 130 minutes (20 ranking runs of 3 cycles, then two runs of 327 cycles side by side, the last 30 minutes beside the CI of d562668): seed 7 has the largest in-situ ota1 offset (-5.11 mV; the extraction renumbers the devices, so the seeds draw other dice than on the schematic); codes 16324 (TM = 01) and 24483 (TM = 10) against the ideal 16320 and 24480, so offset 367.6 uV (row offset, at most 400 uV, met by a margin of one count) and gain error -0.012 %; in-situ offsets -5.08 mV (ota1) and -11.35 mV (ota2) |
 
+`make conv-drawn` and `make tm-drawn` (`signoff sim benches/long.toml conv` and `tm`), int1 as the lean extraction of the repaired drawing (commit 92659a9, with the 7.8 pF bypass of ota1's cascode bias that was later made 1 pF), every other block schematic, the three corners side by side with six to eight other ngspice runs sharing the machine. conv ran its two inputs side by side, each from power-up, as it did before it converted both in one run.
+
+| Run | Date | Commit | Result |
+|---|---|---|---|
+| conv at tt, ss_cold, ff_hot | 2026-12-21 | 92659a9 | all ran through 167 cycles in about 93 minutes; codes 6098 and 2030 at tt (code error 0.504 LSB), 6097 and 2031 at ss_cold (0.252 LSB), 6098 and 2030 at ff_hot (0.504 LSB), against the ideal 6096 and 2032, so the error is a gain of two counts at most, the same at both inputs; 147.6, 112.8 and 194.4 uA from VDD; v1 swings 1.24 Vref at tt and 1.27 Vref at ff_hot, v2 0.44 Vref |
+
 ## Power-up and the start-up count
 
 `signoff sim benches/long.toml startup` (the target `make startup`), schematic, with five to seven other ngspice runs sharing the machine. The run from power-up was not timed on its own, since the note "Converter simulation speed and the step check" gives 7.8 to 13.4 s a cycle for the same converter. The cycle counts, the settling and the choice of count are in the note "Start-up count of the controller".
@@ -77,6 +83,8 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | startup at ff_hot | 2026-12-21 | 7d628e3 (skewed-inverter chopper drive, since taken out) | stopped with "timestep too small" at 16.502 us, in the hold |
 | startup at ss_cold | 2026-12-21 | 7d628e3 with the chopper of 92659a9 | stopped with "timestep too small" at 0.791 us, in the supply ramp (the note "Power-up run stops in the supply ramp") |
 | startup at ff_hot | 2026-12-21 | 7d628e3 with the chopper of 92659a9 | ran through 79 cycles in about 1020 s; settling 19 cycles (ota1) and 17 (ota2), which misses the row startup_settling (the note "Power-up settling at ff_hot is longer than the count allows"); final common modes 1.4994 and 1.5451 V; RSTI fell at 78.002 us and the latched reset at 78.021 us; DRDY stayed low |
+| startup at ff_hot | 2026-12-21 | 7bc8665 (1 pF bypass on BPC and BNC) | ran through 79 cycles; settling 7 cycles (ota1) and 8 (ota2); final common modes 1.4993 and 1.5451 V; met startup_settling |
+| startup at ss_cold | 2026-12-21 | 7bc8665, the bench stepping at most 2 ns through the ramp | ran through 79 cycles in about 25 minutes; settling 14 cycles (ota1) and 12 (ota2), the output common mode of ota1 held near 0 V in cycles 4 to 8 before it rose; final common modes 1.5047 and 1.5287 V; met startup_settling (at most 16), and twice the worst is 28, so the count of 32 holds |
 
 ## Step size and speed
 

@@ -10,4 +10,4 @@ In the copy with the 2 ns step, no node switches between 0.775 and 0.80 us. The 
 
 ## Fix
 
-None yet. The stop comes before the start-up count matters, so the rows startup_settling and the release cycle cannot be measured at ss_cold until the ramp runs through at the converter settings.
+The startup bench now holds a PWL source on a node of its own with a corner every 2 ns until 100 ns after the ramp, so ngspice takes no step over 2 ns while the core supply writes the latches, and the 20 ns step of the converter settings after that. The run at ss_cold then went through all 79 cycles (commit 7bc8665, `--schematic`, with the 1 pF bypass of ota1's cascode bias): settling 14 cycles (ota1) and 12 (ota2). The conv and tm decks start from their operating point with the supplies up, so they have no ramp.
