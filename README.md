@@ -56,7 +56,7 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | int1 layout: DRC, LVS, couplings and the planted layout fault (`signoff/int1.toml`) | 0 errors, a match | DRC clean, LVS matched (203 devices, 715 x 430 um), fault caught by LVS, SIGNOFF PASS | extracted | `signoff run signoff/int1.toml` | met |
 | Clock and twin couplings of BP/BN and VGA/VGB, differences (own) | 0.03 fF | 0.0013 fF (clock), 0.0055 fF (twin) | extracted (Magic) | `signoff run signoff/int1.toml` | met |
 | Ground capacitance of BP/BN and VGA/VGB, difference (own) | 1 fF | 0.064 fF | extracted | `signoff run signoff/int1.toml` | met |
-| Output coupling onto ota1's cascode bias and folding nodes, differences (own) | 7 fF, 0.03 fF | 0.008 fF, 0.0000 fF | extracted | `signoff run signoff/int1.toml` | met |
+| Output coupling onto ota1's cascode bias and folding nodes, differences (own) | 0.9 fF, 0.03 fF | 0.008 fF, 0.0000 fF | extracted | `signoff run signoff/int1.toml` | met |
 | Offset spread, noise, agreement (model rows) | | model not built | | | pending |
 | Controller bench against the model, flow and slack | | not built | | | pending |
 | ota1 and ota2 phase margin in hold and reset (own) | 45 deg min | 75.4 deg (ota1 reset, ff_hot) | none | CI d5bdc26 | met |
@@ -70,14 +70,14 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | int1 gain error from single steps at +0.5 Vref (own) | 0.1 % | 0.038 % (ff_hot) | extracted | CI d562668 | met |
 | int1 offset from switch charge, 20 mismatch samples (own) | 200 uV | 108.9 uV (tt) | extracted | CI d562668 | met |
 | Lowest Cs1 plate voltage in the gaps, +-0.6 Vref (own) | -0.3 V min | 0.081 V (ff_hot); 0.49 V at ff_hot on the extraction of the drawing before the coupling repair | schematic; extracted | `signoff sim` | met |
-| Chopper paths conducting together at a turn (own) | 0 ns | 2.20 ns (ss_cold, drawing before the coupling repair); 1.27 ns with the schematic int1 | extracted; schematic | `signoff sim` | pending |
+| Chopper paths conducting together at a turn (own) | 0 ns | 6.02 ns (tt, repaired drawing); 1.27 ns (ss_cold) with the schematic int1 | extracted; schematic | `signoff sim` | pending, three drive stages tried |
 | Comparator offset through the loop at N = 256, 20 mismatch samples (own) | 40 uV | 4.6 uV (tt) | schematic | CI d5bdc26 | met |
 | Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 17.2 ns (ss_cold) | none | CI d562668 | met |
 | Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | none | CI d562668 | met |
 | Non-overlap gap (own) | 5 ns min | 6.9 ns (ss_cold); 5.06 ns at the ff_cold crossing | none | CI d562668; make crossed | met |
 | lvlup, lvldn and the phase-1 latches at VDD 3.0 and 3.6 V (own) | works | works at all 6 points | none | CI d5bdc26 | met |
 | Controller quick bench failures (own) | 0 | 0 of 34 cases, start-up count 32 | none | `make logic-quick` | met |
-| Start-up settling after a 1 us supply ramp (own, long run) | 16 cycles | 9 cycles (ota1, ss_cold) | schematic | make startup | met |
+| Start-up settling after a 1 us supply ramp (own, long run) | 16 cycles | 14 cycles (ota1, ss_cold); 8 at ff_hot | schematic | make startup | met |
 | Code error at +-0.572 Vref (own, long run) | 3 LSB | 0.153 LSB (ss_cold, earlier OTAs) | schematic | make conv-edge | met |
 | Codes with a disturbed CMFB start (own, long run) | 1 count | 0 counts (tt, earlier OTAs) | schematic | make cmfb-start | met |
 
