@@ -38,13 +38,14 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | Row | Limit | Worst figure (corner) | int1 | Run | Status |
 |---|---|---|---|---|---|
 | Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10) | schematic | CI d5bdc26 | met |
-| | | 367.6 uV (tt only, seed 7, drawing before the coupling repair) | extracted | `signoff sim` | met, other corners not run |
+| | | 91.9 uV (tt and ff_hot, seed 7) | extracted | make tm-drawn | met |
 | Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | schematic | CI d5bdc26 | met |
-| | | 0.012 % (tt only, drawing before the coupling repair) | extracted | `signoff sim` | met, other corners not run |
+| | | 0.0245 % (ff_hot) | extracted | make tm-drawn | met |
 | Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | schematic | CI d5bdc26 | met |
+| | | 0.504 LSB (tt) | extracted | make conv-drawn | met |
 | Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | schematic | CI d5bdc26 | met |
-| | | 0.25 LSB (tt only, one count high at both inputs, drawing before the coupling repair) | extracted | `signoff sim` | met, other corners not run |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 142.2 uA (tt); 143.7 uA with the extracted int1 | schematic; extracted | CI d5bdc26; `signoff sim` | met |
+| | | 0.504 LSB (tt and ff_hot, a gain of two counts) | extracted | make conv-drawn | met |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 142.2 uA (tt); 147.6 uA with the extracted int1 | schematic; extracted | CI d5bdc26; make conv-drawn | met |
 | ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 94.8 deg (ff_hot) | none (ota1 bench) | CI d562668 | met |
 | ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 86.6 deg (ff_hot) | none | CI d562668 | met |
 | ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | 91.1 deg (ff_hot) | extracted | `signoff run signoff/int1.toml` | met |

@@ -69,6 +69,8 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | Run | Date | Commit | Result |
 |---|---|---|---|
 | conv at tt, ss_cold, ff_hot | 2026-12-21 | 92659a9 | all ran through 167 cycles in about 93 minutes; codes 6098 and 2030 at tt (code error 0.504 LSB), 6097 and 2031 at ss_cold (0.252 LSB), 6098 and 2030 at ff_hot (0.504 LSB), against the ideal 6096 and 2032, so the error is a gain of two counts at most, the same at both inputs; 147.6, 112.8 and 194.4 uA from VDD; v1 swings 1.24 Vref at tt and 1.27 Vref at ff_hot, v2 0.44 Vref |
+| tm at tt | 2026-12-21 | 92659a9 | ran through in about 135 minutes (20 ranking runs two at a time, then two runs of 295 cycles side by side): seed 7 has the largest in-situ ota1 offset (-5.09 mV); codes 16321 (TM = 01) and 24482 (TM = 10) against the ideal 16320 and 24480, so offset 91.9 uV (one count) and gain error 0.0123 % |
+| tm at ss_cold and ff_hot | 2026-12-21 | e76a991 (the same circuits, the 20 ranking runs at once) | ran through in about 120 minutes each, the ranking in about 9; seed 7 at both (-5.05 and -5.39 mV); codes 16320 and 24481 at ss_cold (offset 0 uV, gain error 0.0123 %), 16321 and 24483 at ff_hot (offset 91.9 uV, gain error 0.0245 %) |
 
 ## Power-up and the start-up count
 
