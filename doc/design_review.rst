@@ -221,11 +221,13 @@ test that covers it now.
      - The chopper drive overlaps: the latch pulls one line down fast and the other up
        slowly, so the straight and crossed switches conduct together at a turn.
      - minor
-     - Open. Two drive stages with a gate pair per path broke before making, but one
-       left the ss_cold operating point without a solution and the other stalled the
-       power-up ramp at the converter settings, so both were taken out. Neither reduced
-       the jump of v1 at a turn in int1_offset. The latch's reason text gives its real
-       load.
+     - Open. Three drive stages with a gate pair per path broke before making (an
+       interlock, a delayed select, and skewed inverters inside the chopper by 1.3 ns at
+       every corner), but the first left the ss_cold operating point without a solution
+       and the other two stopped the power-up run at the converter settings, so all were
+       taken out. None reduced the jump of v1 at a turn in int1_offset. On the extracted
+       int1 of the repaired drawing the overlap is 6.02 ns at tt. The latch's reason
+       text gives its real load.
      - ``chop_drive`` (row ``chop_overlap``, pending in ``signoff/pending``) and the note
        "Chopper drive overlaps at a turn".
    * - R22
