@@ -31,33 +31,33 @@ The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40
 
 ## Results
 
-int1 is drawn (`layout/int1.py`) and every block bench that holds it simulates its lean extraction, capacitance only (the note "Lean extraction of int1"). tm and conv still include the schematic int1 with its estimated wire loads, because with the extracted int1 they took CI past its 120 minutes on the machine of 2026-12-21 (the note "Converter benches in CI on the extracted int1", item converter_extracted of `signoff/pending`). Every figure below says which int1 it comes from.
+int1 is drawn (`layout/int1.py`) and every block bench that holds it simulates its lean extraction, capacitance only (the note "Lean extraction of int1"). In CI, tm and conv include the schematic int1 with its estimated wire loads, because with the extracted int1 they take CI past its time on this machine (the note "Converter benches in CI on the extracted int1", item converter_extracted of `signoff/pending`). They have been run on the extracted int1 at every corner outside CI. Every figure below says which int1 it comes from.
 
-The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1's configuration on the sources of commit bdd2ee8 on 2026-12-21, which ended in SIGNOFF PASS. CI d5bdc26 is the last whole CI (`make check` on a clean clone, 2026-12-20, schematic int1 everywhere, start-up count 64, 73 minutes on 8 cores). CI d562668 is the clean-clone CI of 2026-12-21 with the extracted int1, stopped after 63 minutes, by which time its block benches had finished at all three corners. `signoff sim` names a run of one bench outside CI on the same day, and `make logic-quick` and `make logic-reset` the controller's benches run by hand on it. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
+The runs named are these. CI 3ab8aa0 is the last whole CI (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21, 95 minutes on 8 cores), in which `signoff run signoff/int1.toml` ended in SIGNOFF PASS. CI d5bdc26 (2026-12-20, schematic int1 everywhere, start-up count 64) and CI d562668 (2026-12-21, stopped after 63 minutes) are earlier ones. `make tm-drawn` and `make conv-drawn` ran tm and conv on the lean extraction of the repaired drawing at commit 92659a9, whose bypass of ota1's cascode bias was 7.8 pF before it was made 1 pF. `signoff sim` names a run of one bench outside CI on the same day, and `make logic-quick` and `make logic-reset` the controller's benches run by hand on it. Rows marked own are the project's rows, not the specification's. Converter runs outside CI are recorded in `doc/runs.md`, and `make crossed` in its section there.
 
 | Row | Limit | Worst figure (corner) | int1 | Run | Status |
 |---|---|---|---|---|---|
-| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10) | schematic | CI d5bdc26 | met |
+| Offset, TM=01, N=256, worst of 20 seeds (offset) | 400 uV | 0 uV (every corner, seed 10) | schematic | CI 3ab8aa0 | met |
 | | | 91.9 uV (tt and ff_hot, seed 7) | extracted | make tm-drawn | met |
-| Gain error (gain_error) | 0.1 % | 0.037 % (tt and ff_hot) | schematic | CI d5bdc26 | met |
+| Gain error (gain_error) | 0.1 % | 0.0245 % (every corner) | schematic | CI 3ab8aa0 | met |
 | | | 0.0245 % (ff_hot) | extracted | make tm-drawn | met |
-| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | schematic | CI d5bdc26 | met |
+| Code error at +-0.5 Vref, N=128, typical (code_error_tt) | 2 LSB | 0 LSB (tt) | schematic | CI 3ab8aa0 | met |
 | | | 0.504 LSB (tt) | extracted | make conv-drawn | met |
-| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | schematic | CI d5bdc26 | met |
+| Code error, every corner (code_error) | 3 LSB | 0 LSB (every corner) | schematic | CI 3ab8aa0 | met |
 | | | 0.504 LSB (tt and ff_hot, a gain of two counts) | extracted | make conv-drawn | met |
-| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 142.2 uA (tt); 147.6 uA with the extracted int1 | schematic; extracted | CI d5bdc26; make conv-drawn | met |
-| ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 94.8 deg (ff_hot) | none (ota1 bench) | CI d562668 | met |
-| ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 86.6 deg (ff_hot) | none | CI d562668 | met |
-| ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | 91.1 deg (ff_hot) | extracted | `signoff run signoff/int1.toml` | met |
-| ota1 CM loop phase margin inside the drawn int1 (own) | 50 deg min | 88.8 deg (ff_hot) | extracted | `signoff run signoff/int1.toml` | met |
+| Supply current, 3.3 V, 27 C (supply_current) | 400 uA | 142.2 uA (tt); 147.6 uA with the extracted int1 | schematic; extracted | CI 3ab8aa0; make conv-drawn | met |
+| ota1 phase margin, phase 2 (ota1_pm) | 60 deg min | 94.7 deg (ff_hot) | none (ota1 bench) | CI 3ab8aa0 | met |
+| ota1 CM loop phase margin (ota1_cm_pm) | 50 deg min | 86.9 deg (ff_hot) | none | CI 3ab8aa0 | met |
+| ota1 phase margin inside the drawn int1 (ota1_pm_drawn) | 60 deg min | 91.1 deg (ff_hot) | extracted | CI 3ab8aa0 | met |
+| ota1 CM loop phase margin inside the drawn int1 (own) | 50 deg min | 88.7 deg (ff_hot) | extracted | CI 3ab8aa0 | met |
 | ota2 phase margin (ota2_pm) | 60 deg min | 84.7 deg (ff_hot) | none | CI d562668 | met |
 | ota2 CM loop phase margin (ota2_cm_pm) | 50 deg min | 69.3 deg (ss_cold) | none | CI d562668 | met |
 | Bias start-up, 1 us and 1 ms ramps (bias_startup) | 50 us | 0.26 us (tt, 1 us ramp) | none | CI d5bdc26 | met |
 | Controller reset test (logic_reset) | 0 unknown outputs | 0, start-up count 32 | none | `make logic-reset` | met |
-| int1 layout: DRC, LVS, couplings and the planted layout fault (`signoff/int1.toml`) | 0 errors, a match | DRC clean, LVS matched (203 devices, 715 x 430 um), fault caught by LVS, SIGNOFF PASS | extracted | `signoff run signoff/int1.toml` | met |
-| Clock and twin couplings of BP/BN and VGA/VGB, differences (own) | 0.03 fF | 0.0013 fF (clock), 0.0055 fF (twin) | extracted (Magic) | `signoff run signoff/int1.toml` | met |
-| Ground capacitance of BP/BN and VGA/VGB, difference (own) | 1 fF | 0.064 fF | extracted | `signoff run signoff/int1.toml` | met |
-| Output coupling onto ota1's cascode bias and folding nodes, differences (own) | 0.9 fF, 0.03 fF | 0.008 fF, 0.0000 fF | extracted | `signoff run signoff/int1.toml` | met |
+| int1 layout: DRC, LVS, couplings and the planted layout fault (`signoff/int1.toml`) | 0 errors, a match | DRC clean, LVS matched (203 devices, 693 x 427 um), fault caught by LVS, SIGNOFF PASS | extracted | CI 3ab8aa0 | met |
+| Clock and twin couplings of BP/BN and VGA/VGB, differences (own) | 0.03 fF | 0.0013 fF (clock), 0.0055 fF (twin) | extracted (Magic) | CI 3ab8aa0 | met |
+| Ground capacitance of BP/BN and VGA/VGB, difference (own) | 1 fF | 0.064 fF | extracted | CI 3ab8aa0 | met |
+| Output coupling onto ota1's cascode bias and folding nodes, differences (own) | 0.9 fF, 0.03 fF | 0.008 fF, 0.0000 fF | extracted | CI 3ab8aa0 | met |
 | Offset spread, noise, agreement (model rows) | | model not built | | | pending |
 | Controller bench against the model, flow and slack | | not built | | | pending |
 | ota1 and ota2 phase margin in hold and reset (own) | 45 deg min | 75.4 deg (ota1 reset, ff_hot) | none | CI d5bdc26 | met |
@@ -66,12 +66,12 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | ota1 slew current per side (own) | 12.5 uA min | 13.3 uA (ss_cold) | none | CI d5bdc26 | met |
 | Bootstrapped switch on-resistance (own) | 500 ohm | 260 ohm (ff_hot) | none | CI d562668 | met |
 | Bootstrapped switch, largest oxide and channel voltage (own) | 3.7 V | 3.61 V (ff_hot) | none | CI d562668 | met |
-| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0061 % (ss_cold) | extracted | CI d562668 | met |
-| int1 largest step, slew to 90 % (own) | 250 ns | 213 ns (ss_cold) | extracted | CI d562668 | met |
-| int1 gain error from single steps at +0.5 Vref (own) | 0.1 % | 0.038 % (ff_hot) | extracted | CI d562668 | met |
-| int1 offset from switch charge, 20 mismatch samples (own) | 200 uV | 108.9 uV (tt) | extracted | CI d562668 | met |
-| Lowest Cs1 plate voltage in the gaps, +-0.6 Vref (own) | -0.3 V min | 0.081 V (ff_hot); 0.49 V at ff_hot on the extraction of the drawing before the coupling repair | schematic; extracted | `signoff sim` | met |
-| Chopper paths conducting together at a turn (own) | 0 ns | 6.02 ns (tt, repaired drawing); 1.27 ns (ss_cold) with the schematic int1 | extracted; schematic | `signoff sim` | pending, three drive stages tried |
+| int1 largest step, error left at the end of phase 2 (own) | 0.01 % | 0.0061 % (ss_cold) | extracted | CI 3ab8aa0 | met |
+| int1 largest step, slew to 90 % (own) | 250 ns | 213 ns (ss_cold) | extracted | CI 3ab8aa0 | met |
+| int1 gain error from single steps at +0.5 Vref (own) | 0.1 % | 0.037 % (ff_hot) | extracted | CI 3ab8aa0 | met |
+| int1 offset from switch charge, 20 mismatch samples (own) | 200 uV | 139.2 uV (tt) | extracted | CI 3ab8aa0 | met |
+| Lowest Cs1 plate voltage in the gaps, +-0.6 Vref (own) | -0.3 V min | 0.446 V (ss_cold); 0.081 V (ff_hot) on the schematic | extracted; schematic | CI 3ab8aa0; `signoff sim` | met |
+| Chopper paths conducting together at a turn (own) | 0 ns | 7.63 ns (ss_cold); 1.27 ns (ss_cold) with the schematic int1 | extracted; schematic | CI 3ab8aa0; `signoff sim` | pending, three drive stages tried |
 | Comparator offset through the loop at N = 256, 20 mismatch samples (own) | 40 uV | 4.6 uV (tt) | schematic | CI d5bdc26 | met |
 | Decision reaches the reference drivers before delayed phase 2 (own) | 0 ns min | 17.2 ns (ss_cold) | none | CI d562668 | met |
 | Wrong decisions at 10 uV and 1 mV (own) | 0 | 0 | none | CI d562668 | met |
@@ -82,7 +82,7 @@ The runs named are these. `signoff run signoff/int1.toml` is a whole run of int1
 | Code error at +-0.572 Vref (own, long run) | 3 LSB | 0.153 LSB (ss_cold, earlier OTAs) | schematic | make conv-edge | met |
 | Codes with a disturbed CMFB start (own, long run) | 1 count | 0 counts (tt, earlier OTAs) | schematic | make cmfb-start | met |
 
-The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock. On 2026-12-21 a cycle cost 15.7 s on the schematic int1 and 18.9 s on its extraction at tt with about seven runs sharing the machine, against the 2 s budget of the plan (item cpu_budget). The conv_edge and cmfb-start rows come from runs with the OTAs before their cascode bias servos, and have not been run again.
+The converter decks run at reltol 1e-3 with trtol 1 and a PWL bench clock. A cycle costs 10.3 s on the schematic int1 and 12.0 s on its extraction at tt with two to four other runs sharing the machine, and 15.7 s and 18.9 s with about seven (`make conv-timing` and `signoff sim`, 2026-12-21), against the 2 s budget of the plan (item cpu_budget). The conv_edge and cmfb-start rows come from runs with the OTAs before their cascode bias servos, and have not been run again.
 
 ## Commands
 

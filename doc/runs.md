@@ -27,6 +27,7 @@ The symmetric code error of the ff_hot run is the gain error that quant's taps c
 | d5bdc26 | 2026-12-20 | exit 0, SIGNOFF OPEN for both configurations; the same circuits as d313816 (reason texts added in the OTA schematics) and the same converter codes | 73 minutes | 526 |
 | d562668 | 2026-12-21 | stopped by hand after 63 minutes, on course for about 150 minutes with the extracted int1 in tm and conv (the note "Converter benches in CI on the extracted int1"); a tm run of the earlier drawing shared the machine for its first 28 minutes; the block benches had finished at every corner on the extracted int1: int1_step 0.0024, 0.0061 and 0.0017 % (slew 151, 213 and 112 ns) at tt, ss_cold and ff_hot, int1_gain 0.034, 0.035 and 0.038 %, switch_offset at most 108.9 uV over 20 samples, ota1_loop 94.8 deg and ota2_loop 84.7 deg at ff_hot | 63 minutes, stopped | not measured |
 | bdd2ee8 | 2026-12-21 | exit 0, SIGNOFF OPEN for signoff/clista.toml with every open item pending, SIGNOFF PASS for signoff/int1.toml; tm and conv on the schematic int1 with its wire loads, every other bench on the extracted int1, both configurations side by side: conv codes 6096 and 2032 at every corner (code error 0 LSB), 142.2, 107.9 and 188.3 uA at tt, ss_cold and ff_hot; tm offset 0 uV and gain error 0.0245 % at every corner | 108 minutes (1:48:13) | 773 |
+| 3ab8aa0 | 2026-12-21 | exit 0, SIGNOFF OPEN for signoff/clista.toml with every open item pending, SIGNOFF PASS for signoff/int1.toml; conv converting both inputs in one run and tm ranking its 20 seeds at once, tm and conv on the schematic int1, every other bench on the extracted int1 with the 1 pF bypass: conv codes 6096 and 2032 at every corner (code error 0 LSB), 142.2, 107.9 and 188.3 uA; tm seed 10, offset 0 uV and gain error 0.0245 % at every corner; switch_offset at most 139.2 uV over 20 samples (tt); a scratch conv run on one core shared the machine for the first 25 minutes | 95 minutes (1:35:16) | 721 |
 
 ## With the bench fix (PWL clock, trtol 1)
 

@@ -108,6 +108,8 @@ With the start-up count of 32 (the note "Start-up count of the controller") the 
 - conv converts +0.5 Vref and then -0.5 Vref in one run from power-up, 37 + 130 + 130 cycles. The second start-up of 37 cycles cost more CPU time than running the two inputs side by side saved in wall time, now that the machine is full for most of CI. The input turns in the first reset cycle after the first result, 1.75 us before the second conversion samples it. The whole converter work falls to about 2840 run-cycles.
 - tm starts its 20 ranking runs at once instead of two at a time, so that its two test-mode runs, the longest chain in CI, start within minutes.
 
+The clean-clone CI of commit 3ab8aa0 with both changes took 95 minutes wall and 721 core-minutes, with a scratch run on one core beside it for its first 25 minutes. tm's ranking took about 8 minutes, and the two test-mode runs and the three conversions ran to the end side by side, each at about 0.7 of a core while the block benches ran and about 0.9 after.
+
 ## Random stalls before the bench fix
 
 These runs used the pulse clock. Their cause and the fix are in the note "Converter transient stops at random". With the systematic stall gone, the whole converter still stopped at random with "timestep too small", always within a few nanoseconds of a phase edge: the rising edge of delayed phase 1 (which turns on the bootstrapped switches), the strobe, or a clock edge. Once the first attempt at a time point fails, no smaller step recovers, down to 2.5e-20 s. Runs at tt of benches/conv.sp (schematic, 20 ns maximum step, trapezoidal, Sparse):
