@@ -258,7 +258,7 @@ test that covers it now.
        coupling onto the summing nodes stays.
      - ``make conv-timing`` on both netlists, in the note "Lean extraction of int1"
        (1.20 times the schematic at tt, 1.24 at ff_hot); ``tests/test_lean.py``. The
-       block benches simulate it in CI. tm and conv do not yet, because on the machine
-       of 2026-12-21 the converter cost about twice as much a cycle as the day before
-       and CI with the extracted int1 would have taken about 150 minutes (note
-       "Converter benches in CI on the extracted int1").
+       block benches simulate it in CI. tm and conv simulate it only outside CI
+       (``make tm-drawn``, ``make conv-drawn``, every row met at every corner), because
+       CI with the extracted int1 in them would have taken about 150 minutes on the
+       machine of 2026-12-21 (note "Converter benches in CI on the extracted int1").
