@@ -18,3 +18,9 @@ The CI of commit d5bdc26 on 2026-12-20 took 73 minutes and 526 core-minutes for 
 ## What would bring it back
 
 The converter's cost a cycle is the whole of it. The step check and the solver levers of the note "Converter simulation speed and the step check" still hold. tm and conv on the extracted int1 wait in `signoff/pending` (item converter_extracted) until the converter costs less, or CI has more time.
+
+## Outside CI
+
+`make tm-drawn` and `make conv-drawn` run the two benches of `benches/long.toml` that list int1, so they simulate its lean extraction. On the repaired drawing (commit 92659a9) they met every row at every corner: offset at most 91.9 uV, gain error at most 0.0245 %, code error at most 0.504 LSB and 147.6 uA at tt (`doc/runs.md`). The three corners ran side by side in about two hours, with six to eight other runs sharing the machine.
+
+The CI of commit 3ab8aa0, with conv converting both inputs in one run and tm ranking its seeds at once, took 95 minutes and 721 core-minutes on the schematic int1. At 1.16 to 1.24 times the cost a cycle for the converter runs, which hold most of that time, the extracted int1 would take it to about 110 minutes, over the 100 aimed at.
