@@ -86,7 +86,7 @@ After the OTAs got their cascode bias servos (the NMOS side on commit 63ce1e8, b
 | startup at ff_hot | 2026-12-21 | 7d628e3 (skewed-inverter chopper drive, since taken out) | stopped with "timestep too small" at 16.502 us, in the hold |
 | startup at ss_cold | 2026-12-21 | 7d628e3 with the chopper of 92659a9 | stopped with "timestep too small" at 0.791 us, in the supply ramp (the note "Power-up run stops in the supply ramp") |
 | startup at ff_hot | 2026-12-21 | 7d628e3 with the chopper of 92659a9 | ran through 79 cycles in about 1020 s; settling 19 cycles (ota1) and 17 (ota2), which misses the row startup_settling (the note "Power-up settling at ff_hot is longer than the count allows"); final common modes 1.4994 and 1.5451 V; RSTI fell at 78.002 us and the latched reset at 78.021 us; DRDY stayed low |
-| startup at ff_hot | 2026-12-21 | 7bc8665 (1 pF bypass on BPC and BNC) | ran through 79 cycles; settling 7 cycles (ota1) and 8 (ota2); final common modes 1.4993 and 1.5451 V; met startup_settling |
+| startup at ff_hot | 2026-12-21 | the 1 pF bypass of 7bc8665, before the bench's 2 ns step guard | ran through 79 cycles; settling 7 cycles (ota1) and 8 (ota2); final common modes 1.4993 and 1.5451 V; met startup_settling |
 | startup at ss_cold | 2026-12-21 | 7bc8665, the bench stepping at most 2 ns through the ramp | ran through 79 cycles in about 25 minutes; settling 14 cycles (ota1) and 12 (ota2), the output common mode of ota1 held near 0 V in cycles 4 to 8 before it rose; final common modes 1.5047 and 1.5287 V; met startup_settling (at most 16), and twice the worst is 28, so the count of 32 holds |
 
 ## Step size and speed

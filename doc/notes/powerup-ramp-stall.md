@@ -1,6 +1,6 @@
 # Power-up run stops in the supply ramp
 
-The power-up run (`signoff sim benches/long.toml startup --corner ss_cold --schematic`) stops with "timestep too small" in the 1 us supply ramp of the present design, at 0.791 us, with a step of 2.5e-20 s. The run of 2026-12-21 on the tree of commit 7d628e3 with the chopper of commit 92659a9, which is the design as it stands, stopped there. So did the same run with the skewed-inverter chopper drive, at 0.784 us (the note "Chopper drive overlaps at a turn"), and the delay stage of commit 9573ba5 before it. The run at commit 7c518d0 had gone through all 79 cycles at ss_cold and ff_hot, and we have not searched for the change since then that brings out the stop.
+The power-up run (`signoff sim benches/long.toml startup --corner ss_cold --schematic`) stopped with "timestep too small" in the 1 us supply ramp, at 0.791 us, with a step of 2.5e-20 s, before the fix below. The run of 2026-12-21 on the tree of commit 7d628e3 with the chopper of commit 92659a9, the design of that day, stopped there. So did the same run with the skewed-inverter chopper drive, at 0.784 us (the note "Chopper drive overlaps at a turn"), and the delay stage of commit 9573ba5 before it. The run at commit 7c518d0 had gone through all 79 cycles at ss_cold and ff_hot, and we have not searched for the change since then that brings out the stop.
 
 ## What happens in the ramp
 

@@ -35,4 +35,4 @@ conv now runs 167 cycles from power-up instead of 199, and tm's two conversions 
 
 ## With the bypass of ota1's cascode bias
 
-ota1's 7.8 pF bypass on BPC and BNC (design review R19) slowed the settling to 19 cycles at ff_hot, more than the count allows. With the bypass at 1 pF and the bench stepping at most 2 ns through the ramp (commit 7bc8665, schematic), the settling is 14 cycles (ota1) and 12 (ota2) at ss_cold and 7 and 8 at ff_hot. Twice the worst is 28, so the count stays 32, with two cycles to spare on the row startup_settling (the notes "Power-up settling at ff_hot is longer than the count allows" and "Power-up run stops in the supply ramp").
+ota1's 7.8 pF bypass on BPC and BNC (design review R19) slowed the settling to 19 cycles at ff_hot, more than the count allows. With the bypass at 1 pF (schematic) the settling is 14 cycles (ota1) and 12 (ota2) at ss_cold, with the bench stepping at most 2 ns through the ramp (commit 7bc8665), and 7 and 8 at ff_hot, in a run made before that step guard. Twice the worst is 28, so the count stays 32, with two cycles to spare on the row startup_settling (the notes "Power-up settling at ff_hot is longer than the count allows" and "Power-up run stops in the supply ramp").
