@@ -6,7 +6,7 @@ requirements and the plan. They worked cases by hand and with an ideal behaviour
 loop, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
 a review of the changed budgets after the first converter runs added R13 to R17,
 and a review of the drawn first integrator and the first converter waveforms added
-R18 to R24.
+R18 to R24. A review of the documents added R25.
 Every case below was taken into the design. The last column names the bench, row or
 test that covers it now.
 
@@ -262,3 +262,9 @@ test that covers it now.
        (``make tm-drawn``, ``make conv-drawn``, every row met at every corner), because
        CI with the extracted int1 in them would have taken about 150 minutes on the
        machine of 2026-12-21 (note "Converter benches in CI on the extracted int1").
+   * - R25
+     - The documents gave neither the reference levels, which set VCM, nor the reference
+       pins' DC load and the source that the code-error figures assume.
+     - minor (documents)
+     - The README states both.
+     - ``benches/converter.inc``, the reference source of tm and conv.

@@ -2,7 +2,11 @@
 
 Clista is a 16-bit incremental delta-sigma ADC IP for IHP SG13G2. It converts a DC input from a programmable-gain front end in N = 128 to 1024 cycles of a 1 MHz clock, about 1 kS/s at N = 1024. The loop is a fully differential, second-order, single-bit switched-capacitor loop in the cascaded-integrators feed-forward (CIFF) form, reset before every conversion. Both OTAs sit between choppers that follow a Thue-Morse (fractal) sequence, so their offsets cancel in the result. Two test modes let a tester measure offset (TM = 01) and gain (TM = 10) in two short conversions.
 
-The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40 to 85 C. The conversion controller is synthesisable SystemVerilog on the 1.2 V digital supply, and runs inside ngspice through d_cosim and Verilator.
+The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40 to 85 C. The reference is VREFP = 2.25 V and VREFN = 0.75 V. Its midpoint sets VCM, the common mode of both integrators, so the reference must be centred at 1.5 V. The input common mode is 1.5 V.
+
+VREFP and VREFN carry the DC current of the vcm divider (two 50 kohm rppd resistors in series, 15 uA at 1.5 V) as well as the sampling charge. The code-error figures hold for a reference source of 10 ohm with 10 nF on each pin, as in the converter benches. A source resistance lowers the reference at the pins by its drop, and the codes follow the reference at the pins. The TM = 10 screen samples the same pins, so it does not see that drop.
+
+The conversion controller is synthesisable SystemVerilog on the 1.2 V digital supply, and runs inside ngspice through d_cosim and Verilator.
 
 ## Block diagram
 
