@@ -4,7 +4,7 @@ Clista is a 16-bit incremental delta-sigma ADC IP for IHP SG13G2. It converts a 
 
 The analog core uses sg13_hv devices, cap_cmim and rppd on 3.0 to 3.6 V from -40 to 85 C. The reference is VREFP = 2.25 V and VREFN = 0.75 V. Its midpoint sets VCM, the common mode of both integrators, so the reference must be centred at 1.5 V. The input common mode is 1.5 V.
 
-VREFP and VREFN carry the DC current of the vcm divider (two 50 kohm rppd resistors in series, 15 uA at 1.5 V) as well as the sampling charge. The code-error figures hold for a reference source of 10 ohm with 10 nF on each pin, as in the converter benches. A source resistance lowers the reference at the pins by its drop, and the codes follow the reference at the pins. The TM = 10 screen samples the same pins, so it does not see that drop.
+VREFP and VREFN carry the DC current of the vcm divider (two rppd resistors in series, 50 kohm each at the kit's typical sheet resistance, so about 15 uA at 1.5 V) as well as the sampling charge. The code-error figures hold for a reference source of 10 ohm with 10 nF on each pin, as in the converter benches. A source resistance lowers the reference at the pins by its drop, and the codes follow the reference at the pins. The TM = 10 screen samples the same pins, so it does not see that drop.
 
 The conversion controller is synthesisable SystemVerilog on the 1.2 V digital supply, and runs inside ngspice through d_cosim and Verilator.
 
